@@ -1,0 +1,30 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+BENCH ?= ac
+CORNER ?= tt
+
+.PHONY: all signoff check test sim clean
+
+all: signoff
+
+# the main job: every check of the cascade's configuration
+signoff:
+	signoff run signoff/hohtap.toml
+
+# the tests: the measurements' own tests, then sign-off of every configuration
+check: test
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit $$?; \
+	done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner while designing
+sim:
+	signoff sim signoff/hohtap.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build spec

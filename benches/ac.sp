@@ -1,0 +1,19 @@
+hohtap ac: tap responses for the section fit
+
+.include ../cells/hohtap_cascade.spice
+.include ../cells/hohtap_section.spice
+.include fixture.sp
+
+.param vq0={vq28}
+.param vdd0={vdd}
+
+vsig vsig 0 dc {vcm} ac 1
+
+.control
+save v(vin) v(vtap1) v(vtap2) v(vtap3) v(vtap4) v(vtap5) v(vtap6) v(vtap7) v(vtap8)
+ac dec 100 50 20k
+set wr_singlescale
+set wr_vecnames
+wrdata ac.data v(vin) v(vtap1) v(vtap2) v(vtap3) v(vtap4) v(vtap5) v(vtap6) v(vtap7) v(vtap8)
+.endc
+.end

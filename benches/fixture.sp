@@ -1,0 +1,54 @@
+* hohtap interface: supply, reference, q source, input drive and tap loads
+* each bench defines vsig (the source behind the 10 kOhm), vq0 and vdd0, the supply at t = 0
+
+* interface settings, one value for every corner and sample
+.param vcm=1.2
+.param vq28=23m
+.param vq35=22m
+.param iref0=5n
+.param vq_err=0
+
+* supply and ground, ramped in 100 us from vdd0 in a transient
+vsupply vdd 0 dc {vdd} pwl(0 {vdd0} 100u {vdd})
+vground vss 0 0
+
+* ptat reference current, drawn from vdd
+bref vdd ibias i = iref0 * (temper + 273.15) / 300.15
+
+* ptat q-source voltage from the host, through its 100 ohm
+bvq vqhost 0 v = vq0 * (temper + 273.15) / 300.15 + vq_err
+rvq vqhost vq 100
+
+* input through the source's 10 kOhm
+rsig vsig vin 10k
+
+xdut vin vq ibias vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 vtap8
++ iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8 vdd vss hohtap_cascade
+
+* tap probes
+cprobe1 vtap1 vss 10f
+cprobe2 vtap2 vss 10f
+cprobe3 vtap3 vss 10f
+cprobe4 vtap4 vss 10f
+cprobe5 vtap5 vss 10f
+cprobe6 vtap6 vss 10f
+cprobe7 vtap7 vss 10f
+cprobe8 vtap8 vss 10f
+
+* tap loads: the next stage's diode, each behind a 0 V ammeter
+vamp1 iout1 load1 0
+vamp2 iout2 load2 0
+vamp3 iout3 load3 0
+vamp4 iout4 load4 0
+vamp5 iout5 load5 0
+vamp6 iout6 load6 0
+vamp7 iout7 load7 0
+vamp8 iout8 load8 0
+xload1 load1 load1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload2 load2 load2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload3 load3 load3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload4 load4 load4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload5 load5 load5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload6 load6 load6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload7 load7 load7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xload8 load8 load8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,20 @@
+hohtap noise: output noise at the last tap
+
+.include ../cells/hohtap_cascade.spice
+.include ../cells/hohtap_section.spice
+.include fixture.sp
+
+.param vq0={vq28}
+.param vdd0={vdd}
+
+vsig vsig 0 dc {vcm} ac 1
+
+* klu breaks .noise, so the sparse solver is forced
+.options sparse
+.control
+noise v(vtap8) vsig dec 50 100 10k
+setplot noise2
+let vn_uv = 1e6 * onoise_total
+print vn_uv
+.endc
+.end

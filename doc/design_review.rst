@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only
+the specification and the plan. They worked concrete cases by hand and with
+small numerical models of ideal linear and tanh sections. Nothing was
+simulated at transistor level. The cases that held are listed below with the
+change made and what now covers each. No limit of the specification was
+eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 300 mVpp burst switched on and off abruptly at 4 kHz leaves the
+       500 Hz tap ringing at about 5 mVpp, 20 to 25 cycles after the burst,
+       in an ideal linear cascade. The burst row could not tell ring-down
+       from a limit cycle.
+     - blocks a row
+     - The burst is 20 full cycles at 300 mVpp with 3-cycle raised-cosine
+       ramps outside them, and the window counts from the last full cycle.
+       Amplitude and timing are unchanged. The ideal cascade then leaves
+       about 0.17 mVpp (0.28 mVpp at Q 3.5).
+     - burst and burst35 rows; ``tests/test_burst.py`` runs the ideal
+       cascade through the burst measurement
+   * - 2
+     - The -90 degree point of tap 8 against the input is at about 402 Hz,
+       and the wrapped phase crosses -90 degrees again at higher frequencies,
+       so sections 2 to 8 would have been burst below their own fn.
+     - blocks a row
+     - The fn of section N is the -90 degree point of vtapN/vtap(N-1) (vin
+       for N = 1), and the bench fails unless there is exactly one crossing.
+     - burst bench; ``tests/test_fit.py`` holds the 402 Hz against 500 Hz
+       case
+   * - 3
+     - The loops inside a section have either a right-half-plane open-loop
+       pole (the resonance) or a return ratio that never crosses unity, so a
+       phase margin read from them means nothing.
+     - blocks a row
+     - The loop bench measures only the negative-feedback loops with a
+       stable open loop: the two line-end drivers and the wide OTA as a
+       follower (and a Q servo, if one is added). A section's stability is
+       shown by a finite positive Q in every ac run and by the burst row.
+     - stability, q_mean and burst rows
+   * - 4
+     - Two subthreshold followers of about 15 nA have about 4 MOhm of output
+       resistance each. On the 6 MOhm line they cut the 8:1 tilt to about
+       2.3:1, and fn1 and fn8 both leave their windows.
+     - blocks a row
+     - Each line end is driven by a loop through its own line-end device,
+       with at most 50 kOhm closed-loop output resistance at 14 nA, biased
+       from ibias alone.
+     - fn_first, fn_last and stability rows
+   * - 5
+     - The DC offset that a section adds is os1 - 0.64 os2 + 1.64 os3. With
+       the narrow amplifier left out of the budget, the 3 sigma offset at
+       tap 8 is 69 mV, not 50 mV.
+     - costs margin
+     - The narrow amplifier gets its own budget of 2.1 mV sigma beside
+       4 mV for each forward amplifier.
+     - DC mismatch run of the tap 8 offset, recorded in the README
+   * - 6
+     - With the kit's slope and mismatch, 40 um2 bias devices give a sigma
+       of Q of about 14% at 0 C, over the 12% row. A 40-run estimate of
+       sigma also scatters by about 11%.
+     - blocks a row
+     - Sized for 9.4% at 0 C: bias devices of at least 115 um2, PMOS mirror
+       devices of at least 140 um2.
+     - q_sigma_s1 to q_sigma_s8 rows
+   * - 7
+     - Under the burst at section 8's fn and 0 C, v1 swings about 0.29 V
+       either side of VCM. With VCM at 1.2 V the trough falls below the
+       window of the wide OTA, its tail current drops while the narrow
+       one's does not, and alpha passes 1 in the trough.
+     - blocks a row at ss_cold
+     - The window budget is the internal swing plus 3 sigma of offset, and
+       the burst bench prints the extremes of v1 and v2 of every section.
+     - burst row at ss_cold; the crossing runs outside CI
+   * - 8
+     - Noise power scales as T/C. At ff_hot, 7 pF gives about 756 uV
+       against the 500 uV row, and meeting it in this topology with equal
+       time constants would take about 16 pF and 490 nA.
+     - blocks a row
+     - Noise is budgeted at ff_hot and measured at every corner. The first
+       attempt is recorded with its figure, and the levers are listed
+       (see case 10).
+     - noise and supply rows
+   * - 9
+     - The alpha allowances summed to 3.0%, not the 2.7% stated, and left
+       out the rise of the mean Q with mismatch.
+     - costs margin
+     - Re-split within 2.5%: kappa 1.0%, VQ 0.8%, drain effects 0.5%,
+       mismatch 0.2%.
+     - q_mean row
+   * - 10
+     - The noise analysis assumed equal time constants. With C1 = C2 and
+       A2's bias halved (tau2 = 2 tau1), Q 2.8 needs gQ/g1 = 1.25 instead
+       of 1.64, and the first-order sum falls from about 665 uV to about
+       515 uV at the same current. Smaller capacitors in the early
+       sections save about another 12% of noise power.
+     - costs a row
+     - The tau2/tau1 ratio and the per-section capacitance are levers for
+       the noise attempts. A one-section comparison of the two ratios is
+       recorded with the first attempt.
+     - noise row and its recorded attempts
+   * - 11
+     - The interface gave the host only a nominal VQ. At 27 C, VQ 1 mV low
+       gives Q 3.4, and 5.1 mV low makes alpha reach 1, so every section
+       oscillates with no input, while every bench applies VQ exactly.
+     - blocks the interface
+     - The interface states that VQ must lie within 0.2 mV of
+       VQ0 T/300.15 K, measured against hohtap's own vss.
+     - the VQ tolerance rows of the project's configuration
