@@ -5,6 +5,7 @@ hohtap ac35: tap responses at the q 3.5 setting
 .include fixture.sp
 
 .param vq0={vq35}
+.param vq_err=0
 .param vdd0={vdd}
 
 vsig vsig 0 dc {vcm} ac 1

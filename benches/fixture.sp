@@ -1,12 +1,12 @@
 * hohtap interface: supply, reference, q source, input drive and tap loads
-* each bench defines vsig (the source behind the 10 kOhm), vq0 and vdd0, the supply at t = 0
+* each bench defines vsig (the source behind the 10 kOhm), vq0, vq_err (the host's
+* error on vq, zero unless a row sets it) and vdd0 (the supply at t = 0)
 
 * interface settings, one value for every corner and sample
 .param vcm=1.2
 .param vq28=23m
 .param vq35=22m
 .param iref0=5n
-.param vq_err=0
 
 * supply and ground, ramped in 100 us from vdd0 in a transient
 vsupply vdd 0 dc {vdd} pwl(0 {vdd0} 100u {vdd})

@@ -5,6 +5,7 @@ hohtap noise: output noise at the last tap
 .include fixture.sp
 
 .param vq0={vq28}
+.param vq_err=0
 .param vdd0={vdd}
 
 vsig vsig 0 dc {vcm} ac 1

@@ -1,0 +1,182 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .fit import find_fn
+from .linear import SECTIONS, nominal_fn
+from .spice import MeasureError, deck_includes, environment, number, read_wrdata, require, run_ngspice
+
+AMPLITUDE = 0.15
+RAMP_CYCLES = 3
+FULL_CYCLES = 20
+WINDOW_CYCLES = (20, 25)
+SAMPLES_PER_CYCLE = 64
+SWEEP_SPAN = 4.0
+POINTS_PER_DECADE = 100
+MIN_WINDOW_SAMPLES = 32
+
+
+def envelope(time, f):
+    """Raised-cosine ramps of RAMP_CYCLES around FULL_CYCLES at full amplitude."""
+    cycles = np.asarray(time, dtype=float) * f
+    rise = np.clip(cycles / RAMP_CYCLES, 0.0, 1.0)
+    fall = np.clip((cycles - RAMP_CYCLES - FULL_CYCLES) / RAMP_CYCLES, 0.0, 1.0)
+    return 0.5 * (1 - np.cos(np.pi * rise)) * 0.5 * (1 + np.cos(np.pi * fall))
+
+
+def burst(time, f, amplitude=AMPLITUDE):
+    time = np.asarray(time, dtype=float)
+    return amplitude * envelope(time, f) * np.sin(2 * np.pi * f * time)
+
+
+def burst_end(f):
+    """End of the last full cycle, from which the ripple window counts."""
+    return (RAMP_CYCLES + FULL_CYCLES) / f
+
+
+def burst_stop(f):
+    return burst_end(f) + WINDOW_CYCLES[1] / f
+
+
+def tap_ripples(time, taps, t_end, f):
+    """Peak-to-peak of each tap from 20 to 25 cycles after t_end."""
+    time = np.asarray(time, dtype=float)
+    taps = np.atleast_2d(np.asarray(taps, dtype=float))
+    if taps.shape[1] != len(time):
+        raise MeasureError(f"{taps.shape[1]} tap samples against {len(time)} time points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(taps))):
+        raise MeasureError("a tap or the time is not finite")
+    if f <= 0 or not np.isfinite(f):
+        raise MeasureError(f"burst frequency {f} is not positive")
+
+    start = t_end + WINDOW_CYCLES[0] / f
+    stop = t_end + WINDOW_CYCLES[1] / f
+    slack = 1e-6 / f
+    if time[0] > start + slack or time[-1] < stop - slack:
+        raise MeasureError(f"record {time[0]:.6g} to {time[-1]:.6g} s does not cover the window {start:.6g} to {stop:.6g} s")
+    inside = (time >= start - slack) & (time <= stop + slack)
+    if np.count_nonzero(inside) < MIN_WINDOW_SAMPLES:
+        raise MeasureError(f"{np.count_nonzero(inside)} samples in the ripple window, at least {MIN_WINDOW_SAMPLES} needed")
+    window = taps[:, inside]
+    return window.max(axis=1) - window.min(axis=1)
+
+
+def ripple(time, taps, t_end, f):
+    """Worst peak-to-peak of any tap in the window, in volts."""
+    return float(tap_ripples(time, taps, t_end, f).max())
+
+
+# decks
+
+def section_fn(folder, includes, section):
+    """fn of one section from an AC run, as the -90 degree point of vtapN/vtap(N-1)."""
+    nominal = nominal_fn(section)
+    taps = " ".join(f"v(vtap{k})" for k in range(1, SECTIONS + 1))
+    deck = Path(folder) / "ac.sp"
+    deck.write_text("\n".join([
+        f"hohtap ac sweep for the fn of section {section}",
+        *includes,
+        "vsig vsig 0 dc {vcm} ac 1",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"ac dec {POINTS_PER_DECADE} {number(nominal / SWEEP_SPAN)} {number(nominal * SWEEP_SPAN)}",
+        f"wrdata ac.data v(vin) {taps}",
+        ".endc",
+        ".end",
+        "",
+    ]))
+    run_ngspice(deck, Path(folder) / "ac.log", outputs=["ac.data"])
+
+    freq, vectors = read_wrdata(Path(folder) / "ac.data", "frequency", complex_values=True)
+    below = "vin" if section == 1 else f"vtap{section - 1}"
+    reference, tap = require(vectors, [below, f"vtap{section}"], "ac.data")
+    try:
+        return find_fn(freq, tap / reference)
+    except MeasureError as error:
+        raise MeasureError(f"section {section}, vtap{section}/{below}: {error}") from None
+
+
+def pwl_lines(f):
+    samples = (2 * RAMP_CYCLES + FULL_CYCLES) * SAMPLES_PER_CYCLE
+    time = np.arange(samples + 1) / (SAMPLES_PER_CYCLE * f)
+    value = burst(time, f)
+    value[-1] = 0.0
+    pairs = [f"{number(t)} {value:.6e}" for t, value in zip(time, value)]
+    lines = ["vburst vburst 0 pwl("]
+    for i in range(0, len(pairs), 8):
+        lines.append("+ " + " ".join(pairs[i:i + 8]))
+    lines.append("+ )")
+    return lines
+
+
+def run_burst(folder, includes, f):
+    step = 1 / (SAMPLES_PER_CYCLE * f)
+    stop = burst_stop(f)
+    taps = [f"v(vtap{k})" for k in range(1, SECTIONS + 1)]
+    inner = [f"v(xdut.xs{k}.v1)" for k in range(1, SECTIONS + 1)]
+    deck = Path(folder) / "burst.sp"
+    deck.write_text("\n".join([
+        f"hohtap shaped burst at {number(f)} Hz",
+        *includes,
+        "vsig vsig vburst dc {vcm}",
+        *pwl_lines(f),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "save " + " ".join(taps + inner),
+        f"tran {number(step)} {number(stop)} 0 {number(step)}",
+        "wrdata burst.data " + " ".join(taps + inner),
+        ".endc",
+        ".end",
+        "",
+    ]))
+    run_ngspice(deck, Path(folder) / "burst.log", outputs=["burst.data"])
+
+    time, vectors = read_wrdata(Path(folder) / "burst.data", "time", complex_values=False)
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"burst.data stops at {time[-1]:.6g} s, before {stop:.6g} s")
+    v2 = np.array(require(vectors, [f"vtap{k}" for k in range(1, SECTIONS + 1)], "burst.data"))
+    v1 = np.array(require(vectors, [f"xdut.xs{k}.v1" for k in range(1, SECTIONS + 1)], "burst.data"))
+    return time, v1, v2
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["--q35"]):
+        print(f"burst: unknown arguments {' '.join(argv)} (only --q35)", file=sys.stderr)
+        return 2
+    try:
+        header, netlist, folder, section = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SECTION")
+        try:
+            section = int(section)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_SECTION {section!r} is not a number") from None
+        if not 1 <= section <= SECTIONS:
+            raise MeasureError(f"SIGNOFF_SECTION {section} is outside 1..{SECTIONS}")
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        includes = deck_includes(header, netlist, q35=argv == ["--q35"])
+
+        f = section_fn(folder, includes, section)
+        time, v1, v2 = run_burst(folder, includes, f)
+        worst = ripple(time, v2, burst_end(f), f)
+    except MeasureError as error:
+        print(f"burst: {error}", file=sys.stderr)
+        return 1
+
+    print(f"fn_hz = {number(f)}")
+    print(f"ripple_mvpp = {number(1e3 * worst)}")
+    for k in range(SECTIONS):
+        print(f"v1_min_s{k + 1} = {number(v1[k].min())}")
+        print(f"v1_max_s{k + 1} = {number(v1[k].max())}")
+        print(f"v2_min_s{k + 1} = {number(v2[k].min())}")
+        print(f"v2_max_s{k + 1} = {number(v2[k].max())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

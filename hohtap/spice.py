@@ -1,0 +1,188 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# reading wrdata files
+
+def _vector_name(token):
+    match = re.fullmatch(r"v\((.+)\)", token.strip().lower())
+    return match.group(1) if match else token.strip().lower()
+
+
+def read_wrdata(path, scale, complex_values):
+    """Read a file written by ngspice's wrdata with wr_singlescale and wr_vecnames.
+
+    ngspice 45 writes a header of vector names, then one row per point: the
+    scale once, then each vector as one column, or as two columns (real and
+    imaginary part, both headed by the vector's name) when it is complex.
+    Lines starting with '#' are accepted above the header only. Returns the
+    scale and a dict of vectors keyed by node name, without v( ).
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = text.split("\n")
+    while lines and not lines[-1].strip():
+        lines.pop()
+    start = 0
+    while start < len(lines) and lines[start].lstrip().startswith("#"):
+        start += 1
+    if start == len(lines):
+        raise MeasureError(f"{path}: no header line")
+
+    header = lines[start].split()
+    if not header or header[0].lower() != scale:
+        raise MeasureError(f"{path}: header must start with '{scale}', found {lines[start].strip()[:40]!r}")
+    names = header[1:]
+    if scale in (name.lower() for name in names):
+        raise MeasureError(f"{path}: '{scale}' appears more than once in the header (wr_singlescale not set?)")
+    if not names:
+        raise MeasureError(f"{path}: no vectors in the header")
+
+    if complex_values:
+        if len(names) % 2:
+            raise MeasureError(f"{path}: complex vectors need two columns each, header has {len(names)}")
+        pairs = [(names[i], names[i + 1]) for i in range(0, len(names), 2)]
+        for real, imaginary in pairs:
+            if real != imaginary:
+                raise MeasureError(f"{path}: columns '{real}' and '{imaginary}' are not one complex vector")
+        keys = [_vector_name(real) for real, _ in pairs]
+    else:
+        keys = [_vector_name(name) for name in names]
+    if len(set(keys)) != len(keys):
+        raise MeasureError(f"{path}: a vector appears twice in the header")
+
+    rows = []
+    for number, line in enumerate(lines[start + 1:], start=start + 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: value is not finite")
+        rows.append(values)
+    if not rows:
+        raise MeasureError(f"{path}: no data rows")
+
+    data = np.array(rows)
+    axis = data[:, 0]
+    if np.any(np.diff(axis) <= 0):
+        bad = int(np.argmax(np.diff(axis) <= 0)) + start + 3
+        raise MeasureError(f"{path}:{bad}: {scale} does not increase")
+
+    vectors = {}
+    for index, key in enumerate(keys):
+        if complex_values:
+            vectors[key] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+        else:
+            vectors[key] = data[:, 1 + index]
+    return axis, vectors
+
+
+def require(vectors, names, path):
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasureError(f"{path}: missing vector(s) {', '.join(missing)}")
+    return [vectors[name] for name in names]
+
+
+# running ngspice
+
+_LOG_FAILURES = re.compile(
+    r"^\s*(error|fatal)|error:|timestep too small|simulation\(s\) aborted|singular matrix"
+    r"|could not find a valid modelname|unknown (subckt|model)",
+    re.IGNORECASE,
+)
+
+
+def log_failures(text):
+    return [line.strip() for line in text.splitlines() if _LOG_FAILURES.search(line)]
+
+
+def run_ngspice(deck, log, outputs=()):
+    """Run a deck in batch mode in its own folder and check that it worked.
+
+    ngspice often exits with 0 after a failed analysis in a control block, so
+    the log is searched for error lines and every expected output file must
+    be there afterwards. Stale outputs are removed first.
+    """
+    deck, log = Path(deck), Path(log)
+    folder = deck.parent
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+
+    with open(log, "w") as handle:
+        try:
+            status = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+            ).returncode
+        except FileNotFoundError:
+            raise MeasureError("ngspice is not on the PATH") from None
+
+    failures = log_failures(log.read_text(errors="replace"))
+    if status != 0:
+        raise MeasureError(f"{deck.name}: ngspice exited with {status}, see {log}")
+    if failures:
+        raise MeasureError(f"{deck.name}: {failures[0]} (see {log})")
+    for name in outputs:
+        if not (folder / name).is_file():
+            raise MeasureError(f"{deck.name}: ngspice wrote no {name}, see {log}")
+
+
+# bench environment and decks
+
+def environment(*names):
+    values = []
+    for name in names:
+        value = os.environ.get(name)
+        if not value:
+            raise MeasureError(f"environment variable {name} is not set")
+        values.append(value)
+    return values
+
+
+def deck_includes(header, netlist, root=".", q35=False):
+    """The include lines of a command bench's decks, then the interface settings that each deck owns."""
+    root = Path(root).resolve()
+    files = [
+        Path(header),
+        Path(netlist),
+        Path("cells/hohtap_section.spice"),
+        Path("cells/hohtap_cascade.spice"),
+        Path("benches/fixture.sp"),
+    ]
+    lines = []
+    for file in files:
+        file = file if file.is_absolute() else root / file
+        if not file.is_file():
+            raise MeasureError(f"include file {file} is missing")
+        lines.append(f'.include "{file}"')
+
+    # a row's 'at' reaches a command bench only through its environment
+    error = os.environ.get("SIGNOFF_VQ_ERR", "0")
+    try:
+        error = float(error)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VQ_ERR {error!r} is not a number") from None
+    lines += [".param vq0={vq35}" if q35 else ".param vq0={vq28}", ".param vdd0={vdd}", f".param vq_err={number(error)}"]
+    return lines
+
+
+def number(value):
+    return f"{value:.9g}"

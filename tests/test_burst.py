@@ -1,0 +1,139 @@
+import numpy as np
+import pytest
+
+from hohtap.burst import SAMPLES_PER_CYCLE, burst, burst_end, burst_stop, envelope, pwl_lines, ripple, tap_ripples
+from hohtap.linear import nominal_fns, simulate
+from hohtap.spice import MeasureError
+
+
+def grid(f, cycles):
+    return np.arange(int(round(cycles * SAMPLES_PER_CYCLE)) + 1) / (SAMPLES_PER_CYCLE * f)
+
+
+def cascade_ripple(f, q, source, end):
+    time = grid(f, end * f + 25)
+    taps = simulate(nominal_fns(), q, 1.0, time[1], source(time))
+    return ripple(time, taps, end, f)
+
+
+def shaped(f, q=2.8):
+    return cascade_ripple(f, q, lambda time: burst(time, f), burst_end(f))
+
+
+def hard_gated(f, q=2.8):
+    def source(time):
+        return np.where(time <= 20 / f, 0.15 * np.sin(2 * np.pi * f * time), 0.0)
+    return cascade_ripple(f, q, source, 20 / f)
+
+
+# burst shape
+
+def test_envelope_timing():
+    f = 500.0
+    cycles = np.array([-1, 0, 1.5, 3, 13, 23, 24.5, 26, 30])
+    assert envelope(cycles / f, f) == pytest.approx([0, 0, 0.5, 1, 1, 1, 0.5, 0, 0], abs=1e-12)
+    assert burst_end(f) == pytest.approx(0.046)
+    assert burst_stop(f) == pytest.approx(0.096)
+
+
+def test_full_cycles_are_300_mvpp():
+    f = 4000.0
+    time = grid(f, 26)
+    signal = burst(time, f)
+    full = (time >= 3 / f) & (time <= 23 / f)
+    assert signal[full].max() - signal[full].min() == pytest.approx(0.3, rel=1e-3)
+    assert signal[0] == 0 and signal[-1] == pytest.approx(0, abs=1e-12)
+    # the ramp down mirrors the ramp up
+    assert burst(26 / f - time, f) == pytest.approx(-signal, abs=1e-12)
+
+
+def test_pwl_source_has_every_sample():
+    lines = pwl_lines(500.0)
+    pairs = " ".join(line.lstrip("+ ") for line in lines[1:-1]).split()
+    assert len(pairs) == 2 * (26 * SAMPLES_PER_CYCLE + 1)
+    assert float(pairs[-2]) == pytest.approx(0.052)
+    peak = max(abs(float(value)) for value in pairs[1::2])
+    assert peak == pytest.approx(0.15, rel=1e-3)
+
+
+# ideal linear cascade
+
+def test_shaped_burst_at_section_1_passes():
+    value = shaped(4000.0)
+    assert value < 1e-3
+    assert value == pytest.approx(0.17e-3, rel=0.1)
+
+
+def test_shaped_burst_at_section_8_passes():
+    assert shaped(500.0) < 0.01e-3
+
+
+def test_shaped_burst_at_q_3_5_passes():
+    assert shaped(4000.0, q=3.5) == pytest.approx(0.28e-3, rel=0.1)
+
+
+def test_hard_gated_burst_fails():
+    value = hard_gated(4000.0)
+    assert value > 1e-3
+    assert value == pytest.approx(5.1e-3, rel=0.1)
+
+
+# window and worst tap
+
+def quiet_taps(f, count=8):
+    time = grid(f, 48)
+    taps = np.full((count, len(time)), 1.2)
+    return time, taps
+
+
+def test_limit_cycle_fails():
+    f = 500.0
+    time, taps = quiet_taps(f)
+    taps[4] += 1e-3 * np.sin(2 * np.pi * 3.1 * f * time)
+    assert ripple(time, taps, burst_end(f), f) == pytest.approx(2e-3, rel=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-3, 2.0e-3), (2.0e-3, 1.5e-3)])
+def test_worst_tap_is_picked(first, second):
+    f = 1000.0
+    time, taps = quiet_taps(f)
+    taps[1] += first / 2 * np.sin(2 * np.pi * f * time)
+    taps[6] += second / 2 * np.sin(2 * np.pi * f * time)
+    ripples = tap_ripples(time, taps, burst_end(f), f)
+    assert ripples[[1, 6]] == pytest.approx([first, second], rel=0.01)
+    assert ripple(time, taps, burst_end(f), f) == pytest.approx(max(first, second), rel=0.01)
+
+
+@pytest.mark.parametrize("cycles, counted", [(19.8, False), (20.2, True), (24.8, True), (25.2, False)])
+def test_window_edges(cycles, counted):
+    f = 500.0
+    time, taps = quiet_taps(f)
+    time = np.append(time, time[-1] + np.arange(1, 65) / (SAMPLES_PER_CYCLE * f))
+    taps = np.hstack([taps, np.full((8, 64), 1.2)])
+    at = np.argmin(np.abs(time - burst_end(f) - cycles / f))
+    taps[3, at] += 5e-3
+    expected = 5e-3 if counted else 0.0
+    assert ripple(time, taps, burst_end(f), f) == pytest.approx(expected, abs=1e-9)
+
+
+def test_short_record_fails():
+    f = 500.0
+    time, taps = quiet_taps(f)
+    keep = time <= burst_end(f) + 24 / f
+    with pytest.raises(MeasureError, match="does not cover"):
+        ripple(time[keep], taps[:, keep], burst_end(f), f)
+
+
+def test_sparse_record_fails():
+    f = 500.0
+    time, taps = quiet_taps(f)
+    with pytest.raises(MeasureError, match="samples in the ripple window"):
+        ripple(time[::16], taps[:, ::16], burst_end(f), f)
+
+
+def test_non_finite_tap_fails():
+    f = 500.0
+    time, taps = quiet_taps(f)
+    taps[2, 10] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        ripple(time, taps, burst_end(f), f)
