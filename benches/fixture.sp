@@ -3,9 +3,9 @@
 * error on vq, zero unless a row sets it) and vdd0 (the supply at t = 0)
 
 * interface settings, one value for every corner and sample
-.param vcm=1.2
-.param vq28=23m
-.param vq35=22m
+.param vcm=1.14
+.param vq28=12.4m
+.param vq35=11.5m
 .param iref0=5n
 
 * supply and ground, ramped in 100 us from vdd0 in a transient

@@ -3,3 +3,41 @@ Design failures
 
 Each entry gives what was seen, why, and what was changed. The newest is
 last.
+
+Q far from its target at the first VQ
+-------------------------------------
+
+Symptom
+   With VQ at the plan's estimate of 23 to 25 mV the first section rang
+   with a Q of 6 to 42 instead of 2.8.
+
+Cause
+   The Q-source law of nfet_01v8_lvt is exp(-VQ/(m U_T)) with m of 1.15 to
+   1.22, not the ideal m = 1, and the Q devices sit at about 0.3 V more
+   drain voltage than the tau device, which adds about 5% of current.
+
+Fix
+   VQ was measured for Q 2.8 on a section alone rather than taken from the
+   ideal law.
+
+Q leaves its window at the corners with a PTAT VQ
+-------------------------------------------------
+
+Symptom
+   With two full tau units as the Q bias and VQ0 = 31.1 mV, one section
+   gave Q 2.80 at tt but 3.36 at ss_cold and 2.36 at ff_hot, outside the
+   2.38 to 3.22 of the specification, while the range ratio moved only
+   1.2% over the same corners.
+
+Cause
+   A PTAT VQ tracks U_T but not m, which moves from 1.22 at ss_cold to 1.15
+   at ff_hot. Alpha depends on exp(-VQ/(m U_T)), so the larger VQ/U_T is,
+   the more the corners move Q (the plan's second risk).
+
+Fix
+   The Q pair was cut to 1.25 tau units in all (two devices of W = 5 um at
+   the tau length), so that VQ0 falls to 12.4 mV and the m term nearly
+   cancels the other corner terms. The same section then gave Q 2.76,
+   2.78 and 2.67 at tt, ss_cold and ff_hot (transistor level, schematic,
+   one section loaded by the next, ideal bias current). One full unit in
+   all gave 2.79, 2.63 and 2.93, with the corner trend reversed.
