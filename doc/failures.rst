@@ -35,9 +35,27 @@ Cause
    the more the corners move Q (the plan's second risk).
 
 Fix
-   The Q pair was cut to 1.25 tau units in all (two devices of W = 5 um at
-   the tau length), so that VQ0 falls to 12.4 mV and the m term nearly
-   cancels the other corner terms. The same section then gave Q 2.76,
-   2.78 and 2.67 at tt, ss_cold and ff_hot (transistor level, schematic,
-   one section loaded by the next, ideal bias current). One full unit in
-   all gave 2.79, 2.63 and 2.93, with the corner trend reversed.
+   The Q pair was cut to one tau unit in all (two devices of W = 4 um at
+   the tau length), so that VQ0 falls to about 4 mV. One section loaded by
+   the next, with an ideal bias current, then gave Q 2.79, 2.63 and 2.93 at
+   tt, ss_cold and ff_hot (transistor level, schematic). A pair of 1.25
+   units with VQ0 = 12.4 mV gave 2.76, 2.78 and 2.67, but see the next
+   entry.
+
+Q falls along the cascade
+-------------------------
+
+Symptom
+   In the cascade at tt with an ideal PTAT bias, Q fell from 2.98 at
+   section 1 to 2.16 at section 8 with the 1.25-unit Q pair.
+
+Cause
+   The Q-source law depends on the current density. Between 24 nA and
+   3 nA of tau current the ratio of Q-device to tau-device current fell by
+   8% at the same VQ, measured from the device currents of one section.
+   The larger VQ0 is, the more of alpha rests on that law.
+
+Fix
+   The one-unit Q pair with VQ0 near 4 mV. Q then runs from 2.85 at
+   section 1 to 2.43 at section 8 (ratio 1.17 instead of 1.38). The rest
+   of the tilt stays, and the specification judges the mean.

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from .linear import SECTIONS
+from .linear import SECTIONS, nominal_fn
 from .spice import MeasureError, number, read_wrdata, require
 
 BAND = (0.1, 3.0)
@@ -11,6 +11,7 @@ COVERAGE = (0.5, 1.5)
 MIN_POINTS = 12
 MAX_RESIDUAL = 0.1
 MAX_FN_DISAGREEMENT = 0.02
+SEARCH_SPAN = 4.0
 
 
 def find_fn(freq, ratio):
@@ -97,12 +98,26 @@ def fit_section(freq, ratio):
     return float(fn), float(q), float(gain), residual
 
 
+def search_band(freq, section):
+    """The points within SEARCH_SPAN of a section's nominal fn.
+
+    Far above its fn a deep tap is so small that feedthrough in the section
+    turns the phase of the ratio back through -90 degrees, so the search
+    keeps to this band, which the sweep must cover whole.
+    """
+    low, high = nominal_fn(section) / SEARCH_SPAN, nominal_fn(section) * SEARCH_SPAN
+    if freq[0] > low * (1 + 1e-9) or freq[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"sweep {freq[0]:.4g} to {freq[-1]:.4g} Hz does not cover the search band {low:.4g} to {high:.4g} Hz")
+    return (freq >= low * (1 - 1e-9)) & (freq <= high * (1 + 1e-9))
+
+
 def fit_cascade(freq, vin, taps):
     fns, qs = [], []
     previous = vin
     for k, tap in enumerate(taps, start=1):
         try:
-            fn, q, _, _ = fit_section(freq, tap / previous)
+            band = search_band(freq, k)
+            fn, q, _, _ = fit_section(freq[band], (tap / previous)[band])
         except MeasureError as error:
             raise MeasureError(f"section {k}: {error}") from None
         fns.append(fn)

@@ -63,7 +63,7 @@ def test_fn_ratio_min_picks_the_smallest(name, expected):
 # data that must fail
 
 @pytest.mark.parametrize("name, message", [
-    ("stops_3khz.data", "no crossing"),
+    ("stops_3khz.data", "does not cover"),
     ("starts_400hz.data", "does not cover"),
     ("garbled.data", "not a number"),
     ("missing_column.data", "vtap5"),
