@@ -59,3 +59,29 @@ Fix
    The one-unit Q pair with VQ0 near 4 mV. Q then runs from 2.85 at
    section 1 to 2.43 at section 8 (ratio 1.17 instead of 1.38). The rest
    of the tilt stays, and the specification judges the mean.
+
+Burst ring-down at tap 8 after a 4 kHz burst (open)
+---------------------------------------------------
+
+Symptom
+   The shaped 300 mVpp burst at section 1's fn left 1.57 mVpp at tap 8 in
+   the 20 to 25 cycle window at tt (0.70 mVpp at ss_cold, 2.1 mVpp at
+   ff_hot), against 1 mVpp. A burst at section 8's fn left under 0.001
+   mVpp. These runs used an ideal PTAT current bias in place of
+   hohtap_bias (transistor sections, schematic).
+
+Cause
+   Not a limit cycle. The large swing in sections 1 to 3 shifts their DC
+   level by about 9 mV while the burst lasts, and the shift falls away
+   within the 3-cycle ramp, which is a step to the 500 Hz end of the
+   cascade. Tap 8 then rings at its own fn and has not decayed by the
+   window. In a section alone, 150 mV of 4 kHz input moved the output DC
+   by 4.5 mV. With ideal current sources in place of the Q devices it
+   moved 2.6 mV, so about half comes from the Q devices' drain voltage
+   following the common mode of v1 and vout (nfet_01v8_lvt current rises
+   about 17%/V with drain voltage at L = 16 um). Tail sources in the wide
+   OTAs, a smaller mirror, a longer pair and a balanced pair width did not
+   remove the rest.
+
+Fix
+   None yet. The row is listed as unmet with its figure.
