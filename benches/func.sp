@@ -27,8 +27,5 @@ vsig vsig 0 dc {vcm} sin({vcm} 10m {ftone})
 .meas tran ippmax param='max(max(max(ipp1,ipp2),max(ipp3,ipp4)),max(max(ipp5,ipp6),max(ipp7,ipp8)))'
 .meas tran selectivity_db param='20*log10(ippmax/ipp8)'
 
-.control
-save i(vamp1) i(vamp2) i(vamp3) i(vamp4) i(vamp5) i(vamp6) i(vamp7) i(vamp8)
-run
-.endc
+.save i(vamp1) i(vamp2) i(vamp3) i(vamp4) i(vamp5) i(vamp6) i(vamp7) i(vamp8)
 .end
