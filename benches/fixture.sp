@@ -13,10 +13,10 @@ vsupply vdd 0 dc {vdd} pwl(0 {vdd0} 100u {vdd})
 vground vss 0 0
 
 * ptat reference current, drawn from vdd
-bref vdd ibias i = iref0 * (temper + 273.15) / 300.15
+bref vdd ibias i = {iref0} * (temper + 273.15) / 300.15
 
 * ptat q-source voltage from the host, through its 100 ohm
-bvq vqhost 0 v = vq0 * (temper + 273.15) / 300.15 + vq_err
+bvq vqhost 0 v = {vq0} * (temper + 273.15) / 300.15 + {vq_err}
 rvq vqhost vq 100
 
 * input through the source's 10 kOhm
