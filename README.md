@@ -1,0 +1,145 @@
+# hohtap
+
+hohtap is an eight-section silicon-cochlea filter cascade on SKY130 (sky130A,
+transistor level) for the always-on wake-on-sound front end of a
+microcontroller. Each section is a subthreshold gm-C second-order low-pass
+filter with a Q of 2.8. The natural frequency falls by 8^(1/7) from one
+section to the next, from 4 kHz at tap 1 to 500 Hz at tap 8. The whole
+cascade draws under 300 nA from 1.8 V.
+
+A section follows the improved section of Watts, Kerns, Lyon and Mead
+(Improved Implementation of the Silicon Cochlea, section IV). Both forward
+amplifiers are source-degenerated wide-range OTAs with one diode per side, and
+the feedback amplifier is a plain narrow OTA that shares the first forward
+amplifier's mirror. The forward range is about 2.1 times the feedback range,
+well above the 1.23 that the large-signal stability bound needs, so a Q above
+2.63 holds for large inputs. Q is set by Q-source control, a PTAT voltage on
+the sources of the feedback amplifier's bias devices.
+
+```
+            vq (Q-source line, PTAT voltage from the host)
+             |              |                         |
+ vin --->[ section 1 ]-->[ section 2 ]--> ... -->[ section 8 ]
+             |    |         |    |                    |    |
+          vtap1 iout1    vtap2 iout2               vtap8 iout8
+             ^ vtau1        ^ vtau2                   ^ vtau8
+             |              |                         |
+ ibias -->[ bias: line ends set by a current-density ratio of 8,
+            each driven by its own loop, res_high_po tilt line ]
+```
+
+## Commands
+
+The main job, every sign-off check of the cascade:
+
+    make signoff
+
+The tests, which run the measurements' own tests (pytest) and then
+`signoff run` on every configuration in signoff/:
+
+    make check
+
+`.ci/run` installs what these need and calls `make check`. One bench at one
+corner while designing: `make sim BENCH=ac CORNER=tt`.
+
+The project needs `signoff`, the sign-off command installed on its machines,
+together with ngspice and the sky130A kit under `$PDK_ROOT`. signoff judges
+every locked row of the specification at the typical, slow and fast corners,
+with 40 fixed-seed mismatch samples where matching matters. The last line of
+its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in signoff/pending, which CI prints.
+
+## Results
+
+All figures below come from the schematic (transistor level, junction areas
+and estimated wire loads, no layout) in one run of
+`signoff run signoff/hohtap.toml`. The corners are tt (27 C, 1.8 V), ss_cold
+(0 C, 1.62 V, resistors and capacitors high) and ff_hot (70 C, 1.98 V,
+resistors and capacitors low).
+
+| figure | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 31.0 | 39.6 | 23.8 | met |
+| burst ripple, worst section (mVpp) | at most 1 | 1.22 | 0.58 | 3.98 | missed |
+| smallest fn(k)/fn(k+1), 40 samples | at least 1 | | | 1.24 at worst | met |
+| fn1, 40 samples (Hz) | 3000 to 5000 | | 2989 at worst | 4928 at worst | missed in 1 of 120 |
+| fn8, 40 samples (Hz) | 300 to 700 | | 448 at worst | 593 at worst | met |
+| mean section Q, 40 samples | 2.38 to 3.22 | 2.78 | 2.54 | 3.03 | met |
+| sigma of Q over mean, worst section | at most 0.12 | | | 0.113 | met |
+| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 1.11 | 1.12 | 1.10 | met |
+| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 638 | 518 | 730 | missed |
+| supply current (nA) | at most 300 | 290.6 | | | met |
+| linear range ratio, wide over narrow | at least 1.23 | 2.09 | 2.10 | 2.08 | met |
+| phase margin, worst of three loops (deg) | at least 60 | | | 72.6 | met |
+| model against transistors, tap 8 peak gain (dB) | at most 1.5 | | | | no model yet |
+| stretch: mean Q at the Q 3.5 setting | 2.975 to 4.025 | | 3.04 | 3.82 | met |
+| stretch: burst at the Q 3.5 setting (mVpp) | at most 1 | 2.01 | 0.94 | 5.80 | missed |
+
+The q_mean figure at tt is from `signoff sim signoff/hohtap.toml ac --corner
+tt` with the same circuit. The burst misses come from a ring-down of tap 8
+after the DC level of sections 1 to 3 shifts under the large signal, not from
+a limit cycle. The mechanism is recorded in doc/failures.rst, and the rows
+that are not met stand in signoff/pending with their figures.
+
+## Interface
+
+| port | condition |
+|---|---|
+| vdd | 1.62 to 1.98 V, 0 to 70 C |
+| vss | ground, the reference of vq |
+| vin | 1.14 V common mode plus signal, from a source of 10 kOhm or less |
+| ibias | PTAT reference current of 5 nA x T/300.15 K drawn from vdd into the pin |
+| vq | PTAT voltage of VQ0 x T/300.15 K through at most 100 Ohm, within 0.2 mV, measured against hohtap's own vss. VQ0 is 3.6 mV for Q 2.8 and 2.4 mV for Q 3.5. It sinks the feedback bias current, 65 nA at tt. |
+| vtap1 to vtap8 | tap voltages, each loaded by the next section and at most 10 fF |
+| iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink |
+
+A VQ 0.2 mV low raises the mean Q by about 0.08 at tt, and the ideal
+Q-source law puts alpha at 1, where every section oscillates with no input,
+about 6 mV low (an estimate, not simulated), so the host must hold the 0.2 mV
+tolerance. The ac
+and burst benches are run at both ends of it (rows q_mean_vq_limits and
+burst_vq_limits).
+
+## Cells
+
+| cell | ports | contents |
+|---|---|---|
+| hohtap_ota_wide | inp inn out mir vtau vdd vss | nfet_01v8_lvt pair, one diode per side, pfet_01v8_lvt mirror, tau bias device |
+| hohtap_ota_narrow | inp inn mir out vtau vq vss | nfet_01v8_lvt pair on a wide OTA's mirror, Q bias devices with sources on vq |
+| hohtap_tap | mir iout vdd | scaled unidirectional current copy |
+| hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end drivers, tilt line of seven res_high_po segments |
+| hohtap_section | vin vout iout vtau vq vdd vss | A1 and A3 on one mirror, A2, two 7 pF cap_mim_m3_1, tap copy |
+| hohtap_cascade | vin vq ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias and eight sections |
+
+## Design records
+
+These runs were made outside CI, each on the schematic.
+
+- VCM. A DC sweep of a wide-OTA follower's input common mode at ss, 0 C and
+  1.62 V with 22 nA of tail current kept the tail current and gm within 3% of
+  their trend from 0.76 to 1.52 V (0.63 to 1.54 V at 2.8 nA), so VCM is
+  1.14 V, the centre of the 22 nA window. At tt and 1.8 V the window is 0.65
+  to 1.72 V.
+- Swing against the window. Under the burst at section 8's fn at ss_cold,
+  the widest v1 swing is 0.891 to 1.394 V (section 6), inside the 0.63 to
+  1.54 V window by at least 0.15 V (burst bench, ss_cold, section 8).
+- Tap 8 DC offset. Twelve mismatch samples at tt (seeds 1 to 12, kit section
+  tt_mm, operating point) gave a tap 8 offset against vin of 62.3 mV mean and
+  11.1 mV sigma (60.8 mV without mismatch). The mean is systematic. It comes
+  mostly from the drain-voltage difference between the two sides of each
+  OTA, since widening the pair's output-side device by 8% cut the rise per
+  section from 7.7 to 3 mV in a scratch run. Tap 1 gave 6.1 mV mean and
+  6.0 mV sigma.
+- Noise, attempt 1 of 3. With C1 = C2 = 7 pF and 290.6 nA of supply current
+  at tt, the noise at tap 8 is 638 uV at tt and 730 uV at ff_hot, against
+  500 uV. The product of noise power and supply current is
+  1.18e-13 V2A at tt. A one-section comparison at equal fn, Q and core
+  current gave 155.6 uV with equal time constants and 124.6 uV with A2's tail
+  current halved (tau2 = 2 tau1, C1 = C2, Q 2.8 at gQ/g1 = 1.25), so that
+  lever is worth about 20% in rms. Per-section capacitance is the other
+  lever. Neither is in this attempt.
+
+## Layout
+
+There is no layout yet. The section's drawing, extraction and LVS are open
+items in signoff/pending.
