@@ -85,3 +85,85 @@ Cause
 
 Fix
    None yet. The row is listed as unmet with its figure.
+
+Line-end replicas in another model bin
+--------------------------------------
+
+Symptom
+   Line-end replicas of W = 2 um carried 28% less current density than the
+   W = 8 um tau device at the same gate voltage.
+
+Cause
+   nfet_01v8_lvt below W = 7 um falls in another model bin.
+
+Fix
+   Every replica and copy of the tau device is at least 7 um wide.
+
+Second operating point of the bias block
+----------------------------------------
+
+Symptom
+   With the mirror cascode gate on ibias, a 12 nA test load on vtau1 moved
+   the DC solution to a state with ibias near the supply, the cascode off
+   and the tilt line collapsed.
+
+Cause
+   ibias rises towards the supply while line end 8 starts, which cuts the
+   cascode off.
+
+Fix
+   The cascode bias is taken from a small copy at vtau8.
+
+Line end 8 with too little phase margin
+---------------------------------------
+
+Symptom
+   With a plain capacitor the loop of line end 8 had 21 to 28 degrees of
+   phase margin, and a Miller capacitor across the sink made it unstable.
+
+Cause
+   The sink drives the capacitive line as a current source, which adds a
+   second pole near the first.
+
+Fix
+   A zero from a pseudo-resistor (a mirror copy at zero drain voltage) in
+   series with the compensation capacitor.
+
+Start-up diodes leaking at ff_hot
+---------------------------------
+
+Symptom
+   With two start-up diodes, 187 pA (3.3% of the reference) leaked at
+   ff_hot, and the loop gain of line end 8 fell to 41.
+
+Fix
+   Three diodes in series, which leak 7.5 pA.
+
+Second -90 degree crossing far above fn
+---------------------------------------
+
+Symptom
+   The fit of the first transistor cascade stopped on section 6 with two
+   -90 degree crossings of vtap6/vtap5, near 955 Hz and 11 kHz.
+
+Cause
+   Far above its fn a deep tap is tiny, and feedthrough in the section
+   turns the phase of the ratio back through -90 degrees.
+
+Fix
+   The fit searches each section within a factor of 4 of its nominal fn,
+   and fails when the sweep does not cover that band.
+
+Failed parameter measure in the func bench
+------------------------------------------
+
+Symptom
+   The selectivity measure was void at tt although every tap amplitude had
+   been measured.
+
+Cause
+   The deck ran its transient both from the .tran card and from a control
+   block, and the parameter measure failed on the second evaluation.
+
+Fix
+   The bench runs in plain batch mode with .save.
