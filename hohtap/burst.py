@@ -5,7 +5,7 @@ import numpy as np
 
 from .fit import find_fn
 from .linear import SECTIONS, nominal_fn
-from .spice import MeasureError, deck_includes, environment, number, read_wrdata, require, run_ngspice
+from .spice import MeasureError, deck_includes, environment, number, read_wrdata, require, run_ngspice, run_transient
 
 AMPLITUDE = 0.15
 RAMP_CYCLES = 3
@@ -67,6 +67,17 @@ def ripple(time, taps, t_end, f):
     return float(tap_ripples(time, taps, t_end, f).max())
 
 
+def parse_section(text):
+    """The section number from SIGNOFF_SECTION, which a command line gives as 8.0 and a row as 8."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_SECTION {text!r} is not a number") from None
+    if not value.is_integer() or not 1 <= value <= SECTIONS:
+        raise MeasureError(f"SIGNOFF_SECTION {text} is not a section from 1 to {SECTIONS}")
+    return int(value)
+
+
 # decks
 
 def section_fn(folder, includes, section):
@@ -113,33 +124,11 @@ def pwl_lines(f):
 
 
 def run_burst(folder, includes, f):
-    step = 1 / (SAMPLES_PER_CYCLE * f)
-    stop = burst_stop(f)
     taps = [f"v(vtap{k})" for k in range(1, SECTIONS + 1)]
     inner = [f"v(xdut.xs{k}.v1)" for k in range(1, SECTIONS + 1)]
-    deck = Path(folder) / "burst.sp"
-    deck.write_text("\n".join([
-        f"hohtap shaped burst at {number(f)} Hz",
-        *includes,
-        "vsig vsig vburst dc {vcm}",
-        *pwl_lines(f),
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        "save " + " ".join(taps + inner),
-        f"tran {number(step)} {number(stop)} 0 {number(step)}",
-        "wrdata burst.data " + " ".join(taps + inner),
-        ".endc",
-        ".end",
-        "",
-    ]))
-    run_ngspice(deck, Path(folder) / "burst.log", outputs=["burst.data"])
-
-    time, vectors = read_wrdata(Path(folder) / "burst.data", "time", complex_values=False)
-    if time[-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"burst.data stops at {time[-1]:.6g} s, before {stop:.6g} s")
+    time, vectors = run_transient(folder, "burst", f"hohtap shaped burst at {number(f)} Hz",
+                                  [*includes, "vsig vsig vburst dc {vcm}", *pwl_lines(f)],
+                                  taps + inner, 1 / (SAMPLES_PER_CYCLE * f), burst_stop(f))
     v2 = np.array(require(vectors, [f"vtap{k}" for k in range(1, SECTIONS + 1)], "burst.data"))
     v1 = np.array(require(vectors, [f"xdut.xs{k}.v1" for k in range(1, SECTIONS + 1)], "burst.data"))
     return time, v1, v2
@@ -152,12 +141,7 @@ def main(argv=None):
         return 2
     try:
         header, netlist, folder, section = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SECTION")
-        try:
-            section = int(section)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_SECTION {section!r} is not a number") from None
-        if not 1 <= section <= SECTIONS:
-            raise MeasureError(f"SIGNOFF_SECTION {section} is outside 1..{SECTIONS}")
+        section = parse_section(section)
         Path(folder).mkdir(parents=True, exist_ok=True)
         includes = deck_includes(header, netlist, q35=argv == ["--q35"])
 

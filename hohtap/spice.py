@@ -145,6 +145,32 @@ def run_ngspice(deck, log, outputs=()):
             raise MeasureError(f"{deck.name}: ngspice wrote no {name}, see {log}")
 
 
+def run_transient(folder, name, title, lines, vectors, step, stop):
+    """Run a transient of the given source lines and return time and the vectors, keyed as read_wrdata keys them."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join([
+        title,
+        *lines,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "save " + " ".join(vectors),
+        f"tran {number(step)} {number(stop)} 0 {number(step)}",
+        f"wrdata {name}.data " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ]))
+    run_ngspice(deck, Path(folder) / f"{name}.log", outputs=[f"{name}.data"])
+
+    time, found = read_wrdata(Path(folder) / f"{name}.data", "time", complex_values=False)
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{name}.data stops at {time[-1]:.6g} s, before {stop:.6g} s")
+    return time, found
+
+
 # bench environment and decks
 
 def environment(*names):

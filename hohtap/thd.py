@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from .burst import section_fn
-from .spice import MeasureError, deck_includes, environment, number, read_wrdata, require, run_ngspice
+from .spice import MeasureError, deck_includes, environment, number, require, run_transient
 
 AMPLITUDE = 0.03
 RUN_CYCLES = 40
@@ -54,30 +54,9 @@ def thd(time, signal, f, cycles=CYCLES):
 
 
 def run_sine(folder, includes, f):
-    step = 1 / (STEPS_PER_CYCLE * f)
-    stop = RUN_CYCLES / f
-    deck = Path(folder) / "thd.sp"
-    deck.write_text("\n".join([
-        f"hohtap tap 1 distortion at {number(f)} Hz",
-        *includes,
-        f"vsig vsig 0 dc {{vcm}} sin({{vcm}} {AMPLITUDE} {number(f)})",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        "save v(vtap1)",
-        f"tran {number(step)} {number(stop)} 0 {number(step)}",
-        "wrdata thd.data v(vtap1)",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    run_ngspice(deck, Path(folder) / "thd.log", outputs=["thd.data"])
-
-    time, vectors = read_wrdata(Path(folder) / "thd.data", "time", complex_values=False)
-    if time[-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"thd.data stops at {time[-1]:.6g} s, before {stop:.6g} s")
+    time, vectors = run_transient(folder, "thd", f"hohtap tap 1 distortion at {number(f)} Hz",
+                                  [*includes, f"vsig vsig 0 dc {{vcm}} sin({{vcm}} {AMPLITUDE} {number(f)})"],
+                                  ["v(vtap1)"], 1 / (STEPS_PER_CYCLE * f), RUN_CYCLES / f)
     (tap,) = require(vectors, ["vtap1"], "thd.data")
     return time, tap
 

@@ -137,3 +137,12 @@ def test_non_finite_tap_fails():
     taps[2, 10] = np.nan
     with pytest.raises(MeasureError, match="not finite"):
         ripple(time, taps, burst_end(f), f)
+
+
+def test_section_from_the_environment():
+    from hohtap.burst import parse_section
+    assert parse_section("8") == 8
+    assert parse_section("3.0") == 3
+    for bad in ["0", "9", "2.5", "two", ""]:
+        with pytest.raises(MeasureError):
+            parse_section(bad)
