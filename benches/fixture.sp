@@ -4,8 +4,8 @@
 
 * interface settings, one value for every corner and sample
 .param vcm=1.14
-.param vq28=3.6m
-.param vq35=2.4m
+.param vq28=4.2m
+.param vq35=3.0m
 .param iref0=5n
 
 * supply and ground, ramped in 100 us from vdd0 in a transient

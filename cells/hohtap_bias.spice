@@ -2,7 +2,7 @@
 
 * line end 8, fed by ibias
 * xend8 alone sets every tap current against ibias (i_tau8 = ibias x 8 um / w, i_tau1 = 8 i_tau8)
-xend8 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=13.4 l=16 ad=3.89 as=3.89 pd=27.38 ps=27.38 $ unit tau device at 1/8 the tap-1 density, w >= 7 keeps it in the unit's model bin
+xend8 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=13.32 l=16 ad=3.86 as=3.86 pd=27.22 ps=27.22 $ unit tau device at 1/8 the tap-1 density, w >= 7 keeps it in the unit's model bin
 xshift8 ibias ibias drain8 vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drops ibias to a section-like drain near 0.45 v
 xinvert8 sink ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high-vt so ibias sits near 0.9 v, about 3 na
 xsinkdiode sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, inside the loop so matching is not needed

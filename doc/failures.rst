@@ -60,31 +60,54 @@ Fix
    section 1 to 2.43 at section 8 (ratio 1.17 instead of 1.38). The rest
    of the tilt stays, and the specification judges the mean.
 
-Burst ring-down at tap 8 after a 4 kHz burst (open)
----------------------------------------------------
+Burst ring-down at tap 8 after a 4 kHz burst
+--------------------------------------------
 
 Symptom
-   The shaped 300 mVpp burst at section 1's fn left 1.57 mVpp at tap 8 in
-   the 20 to 25 cycle window at tt (0.70 mVpp at ss_cold, 2.1 mVpp at
-   ff_hot), against 1 mVpp. A burst at section 8's fn left under 0.001
-   mVpp. These runs used an ideal PTAT current bias in place of
-   hohtap_bias (transistor sections, schematic).
+   The shaped 300 mVpp burst at section 1's fn left 1.22 mVpp at tt,
+   0.58 mVpp at ss_cold and 3.98 mVpp at ff_hot at tap 8 in the 20 to 25
+   cycle window, against 1 mVpp. Sections 2 and 3 also missed at ff_hot,
+   and sections 4 to 8 passed.
 
 Cause
-   Not a limit cycle. The large swing in sections 1 to 3 shifts their DC
-   level by about 9 mV while the burst lasts, and the shift falls away
+   Not a limit cycle. The large swing in sections 1 to 3 shifted their DC
+   level by several millivolts while the burst lasted. The shift fell away
    within the 3-cycle ramp, which is a step to the 500 Hz end of the
-   cascade. Tap 8 then rings at its own fn and has not decayed by the
-   window. In a section alone, 150 mV of 4 kHz input moved the output DC
-   by 4.5 mV. With ideal current sources in place of the Q devices it
-   moved 2.6 mV, so about half comes from the Q devices' drain voltage
-   following the common mode of v1 and vout (nfet_01v8_lvt current rises
-   about 17%/V with drain voltage at L = 16 um). Tail sources in the wide
-   OTAs, a smaller mirror, a longer pair and a balanced pair width did not
-   remove the rest.
+   cascade, and tap 8 rang at its own fn past the window. In a section
+   alone, 150 mV of 4 kHz input moved the output DC by 5.2 mV at tt and
+   7.6 mV at ff_hot. Three causes were separated by holding one device's
+   drain at a time. The plain PMOS mirror of each wide OTA had a gain error
+   of 0.7 to 3.2% from the drain-voltage difference between its two sides
+   (pfet_01v8_lvt rises about 6%/V), the largest part and the reason
+   ff_hot was worst. The Q devices' drains followed the common mode of v1
+   and vout (about 1.8 mV). Charge into the narrow pair's common source
+   also split unevenly between its two sides.
 
 Fix
-   None yet. The row is listed as unmet with its figure.
+   Each side of the wide OTA's mirror is a self-cascode (an L = 0.5 um
+   device on the drain side). The Q devices sit under a native cascode on
+   vtau, the narrow pair shrank to W/L = 5/1, the Q devices grew to
+   W = 4.6 um to hold alpha, and VQ0 moved to 4.2 mV. The one-section shift
+   fell to about 1.2 mV at every corner, and the worst burst figure to
+   0.64 mVpp (ff_hot, section 1). The narrow pair's offset rose to about
+   2.4 mV sigma, over its 2.1 mV share of the offset budget.
+
+Tap 1 fn just under its window at ss_cold
+-----------------------------------------
+
+Symptom
+   One of the 40 mismatch samples at ss_cold gave fn1 = 2998 Hz against
+   3000 Hz, while ff_hot reached 4935 Hz.
+
+Cause
+   The MIM capacitance (11.5%) and the bias block's ratio of tap current to
+   reference (4.16 at ss_cold, 4.56 at ff_hot) spread fn1 by about 25%
+   either way, which is the whole window.
+
+Fix
+   The line-end device xend8 was narrowed from 13.4 to 13.32 um, which
+   centres fn1 in the window: 3015 to 4963 Hz over all corners and samples.
+   The corner spread itself is unchanged.
 
 Line-end replicas in another model bin
 --------------------------------------
