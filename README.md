@@ -59,27 +59,26 @@ resistors and capacitors low).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 31.0 | 39.6 | 23.8 | met |
-| burst ripple, worst section (mVpp) | at most 1 | 1.22 | 0.58 | 3.98 | missed |
-| smallest fn(k)/fn(k+1), 40 samples | at least 1 | | | 1.24 at worst | met |
-| fn1, 40 samples (Hz) | 3000 to 5000 | | 2989 at worst | 4928 at worst | missed in 1 of 120 |
-| fn8, 40 samples (Hz) | 300 to 700 | | 448 at worst | 593 at worst | met |
-| mean section Q, 40 samples | 2.38 to 3.22 | 2.78 | 2.54 | 3.03 | met |
-| sigma of Q over mean, worst section | at most 0.12 | | | 0.113 | met |
-| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 1.11 | 1.12 | 1.10 | met |
-| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 638 | 518 | 730 | missed |
-| supply current (nA) | at most 300 | 290.6 | | | met |
-| linear range ratio, wide over narrow | at least 1.23 | 2.09 | 2.10 | 2.08 | met |
-| phase margin, worst of three loops (deg) | at least 60 | | | 72.6 | met |
+| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 31.0 | 39.1 | 24.2 | met |
+| burst ripple, worst section (mVpp) | at most 1 | 0.34 | 0.20 | 0.63 | met |
+| burst ripple with VQ 0.2 mV off, worst (mVpp) | at most 1 | 0.38 | 0.22 | 0.65 | met |
+| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.249 | 1.232 | 1.269 | met |
+| fn1, 40 samples (Hz) | 3000 to 5000 | 3614 to 4133 | 3015 to 3468 | 4387 to 4963 | met |
+| fn8, 40 samples (Hz) | 300 to 700 | 507 to 550 | 457 to 498 | 559 to 603 | met |
+| mean section Q, 40 samples | 2.38 to 3.22 | 2.85 | 2.68 | 3.07 | met |
+| mean section Q with VQ 0.2 mV off | 2.38 to 3.22 | 2.77 to 2.95 | 2.61 to 2.78 | 2.99 to 3.17 | met |
+| sigma of Q over mean, worst section | at most 0.12 | 0.092 | 0.089 | 0.093 | met |
+| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 1.37 | 1.29 | 1.44 | met |
+| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 587 | 518 | 669 | missed |
+| supply current (nA) | at most 300 | 295.0 | | | met |
+| linear range ratio, wide over narrow | at least 1.23 | 2.08 | 2.10 | 2.06 | met |
+| phase margin, worst of three loops (deg) | at least 60 | 76.9 | 82.0 | 73.8 | met |
 | model against transistors, tap 8 peak gain (dB) | at most 1.5 | | | | no model yet |
-| stretch: mean Q at the Q 3.5 setting | 2.975 to 4.025 | | 3.04 | 3.82 | met |
-| stretch: burst at the Q 3.5 setting (mVpp) | at most 1 | 2.01 | 0.94 | 5.80 | missed |
+| stretch: mean Q at the Q 3.5 setting | 2.975 to 4.025 | 3.52 | 3.25 | 3.90 | met |
+| stretch: burst at the Q 3.5 setting (mVpp) | at most 1 | 0.57 | 0.27 | 0.86 | met |
 
-The q_mean figure at tt is from `signoff sim signoff/hohtap.toml ac --corner
-tt` with the same circuit. The burst misses come from a ring-down of tap 8
-after the DC level of sections 1 to 3 shifts under the large signal, not from
-a limit cycle. The mechanism is recorded in doc/failures.rst, and the rows
-that are not met stand in signoff/pending with their figures.
+The noise row is the one figure that is not met, and the Verilog-A model
+is not built yet. Both stand in signoff/pending.
 
 ## Interface
 
@@ -89,11 +88,11 @@ that are not met stand in signoff/pending with their figures.
 | vss | ground, the reference of vq |
 | vin | 1.14 V common mode plus signal, from a source of 10 kOhm or less |
 | ibias | PTAT reference current of 5 nA x T/300.15 K drawn from vdd into the pin |
-| vq | PTAT voltage of VQ0 x T/300.15 K through at most 100 Ohm, within 0.2 mV, measured against hohtap's own vss. VQ0 is 3.6 mV for Q 2.8 and 2.4 mV for Q 3.5. It sinks the feedback bias current, 65 nA at tt. |
+| vq | PTAT voltage of VQ0 x T/300.15 K through at most 100 Ohm, within 0.2 mV, measured against hohtap's own vss. VQ0 is 4.2 mV for Q 2.8 and 3.0 mV for Q 3.5. It sinks the feedback bias current, 67 nA at tt. |
 | vtap1 to vtap8 | tap voltages, each loaded by the next section and at most 10 fF |
 | iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink |
 
-A VQ 0.2 mV low raises the mean Q by about 0.08 at tt, and the ideal
+A VQ 0.2 mV low raises the mean Q by about 0.10 at tt, and the ideal
 Q-source law puts alpha at 1, where every section oscillates with no input,
 about 6 mV low (an estimate, not simulated), so the host must hold the 0.2 mV
 tolerance. The ac
@@ -104,8 +103,8 @@ burst_vq_limits).
 
 | cell | ports | contents |
 |---|---|---|
-| hohtap_ota_wide | inp inn out mir vtau vdd vss | nfet_01v8_lvt pair, one diode per side, pfet_01v8_lvt mirror, tau bias device |
-| hohtap_ota_narrow | inp inn mir out vtau vq vss | nfet_01v8_lvt pair on a wide OTA's mirror, Q bias devices with sources on vq |
+| hohtap_ota_wide | inp inn out mir vtau vdd vss | nfet_01v8_lvt pair, one diode per side, self-cascoded pfet_01v8_lvt mirror, tau bias device |
+| hohtap_ota_narrow | inp inn mir out vtau vq vss | nfet_01v8_lvt pair on a wide OTA's mirror, Q bias devices with sources on vq under a native cascode |
 | hohtap_tap | mir iout vdd | scaled unidirectional current copy |
 | hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end drivers, tilt line of seven res_high_po segments |
 | hohtap_section | vin vout iout vtau vq vdd vss | A1 and A3 on one mirror, A2, two 7 pF cap_mim_m3_1, tap copy |
@@ -119,25 +118,27 @@ These runs were made outside CI, each on the schematic.
   1.62 V with 22 nA of tail current kept the tail current and gm within 3% of
   their trend from 0.76 to 1.52 V (0.63 to 1.54 V at 2.8 nA), so VCM is
   1.14 V, the centre of the 22 nA window. At tt and 1.8 V the window is 0.65
-  to 1.72 V.
+  to 1.72 V. The sweep was repeated with the final OTA, with the same edges.
 - Swing against the window. Under the burst at section 8's fn at ss_cold,
-  the widest v1 swing is 0.891 to 1.394 V (section 6), inside the 0.63 to
-  1.54 V window by at least 0.15 V (burst bench, ss_cold, section 8).
+  the widest v1 swing is 0.875 to 1.393 V (section 6), inside the 0.63 to
+  1.54 V window by at least 0.15 V (burst bench, ss_cold, section 8, in the
+  sign-off run).
 - Tap 8 DC offset. Twelve mismatch samples at tt (seeds 1 to 12, kit section
-  tt_mm, operating point) gave a tap 8 offset against vin of 62.3 mV mean and
-  11.1 mV sigma (60.8 mV without mismatch). The mean is systematic. It comes
+  tt_mm, operating point) gave a tap 8 offset against vin of 57.1 mV mean and
+  9.3 mV sigma (63.6 mV without mismatch). The mean is systematic. It comes
   mostly from the drain-voltage difference between the two sides of each
   OTA, since widening the pair's output-side device by 8% cut the rise per
-  section from 7.7 to 3 mV in a scratch run. Tap 1 gave 6.1 mV mean and
-  6.0 mV sigma.
-- Noise, attempt 1 of 3. With C1 = C2 = 7 pF and 290.6 nA of supply current
-  at tt, the noise at tap 8 is 638 uV at tt and 730 uV at ff_hot, against
-  500 uV. The product of noise power and supply current is
-  1.18e-13 V2A at tt. A one-section comparison at equal fn, Q and core
-  current gave 155.6 uV with equal time constants and 124.6 uV with A2's tail
-  current halved (tau2 = 2 tau1, C1 = C2, Q 2.8 at gQ/g1 = 1.25), so that
-  lever is worth about 20% in rms. Per-section capacitance is the other
-  lever. Neither is in this attempt.
+  section from 7.7 to 3 mV in a scratch run of an earlier OTA. Tap 1 gave
+  8.5 mV mean and 7.5 mV sigma.
+- Noise, attempt 1 of 3. With C1 = C2 = 7 pF and 295.0 nA of supply current
+  at tt, the noise at tap 8 is 587 uV at tt, 518 uV at ss_cold and 669 uV at
+  ff_hot, against 500 uV (sign-off run). The product of noise power and
+  supply current is 1.02e-13 V2A at tt. A one-section comparison at equal
+  fn, Q and core current (an earlier OTA, tt) gave 155.6 uV with equal time
+  constants and 124.6 uV with A2's tail current halved (tau2 = 2 tau1,
+  C1 = C2, Q 2.8 at gQ/g1 = 1.25), so that lever is worth about 20% in rms.
+  Per-section capacitance is the other lever. Neither is in this attempt,
+  and the supply row leaves 5 nA for more current.
 
 ## Layout
 
