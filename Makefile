@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim clean
+.PHONY: all signoff check test sim loop-deck clean
 
 all: signoff
 
@@ -25,6 +25,10 @@ test:
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/hohtap.toml $(BENCH) --corner $(CORNER)
+
+# the loop bench's broken copies of the bias block, after any change to it
+loop-deck:
+	$(PYTHON) benches/make_loop.py
 
 clean:
 	rm -rf build spec
