@@ -3,16 +3,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .fit import find_fn
+from .fit import SEARCH_SPAN, find_fn
 from .linear import SECTIONS, nominal_fn
-from .spice import MeasureError, deck_includes, environment, number, read_wrdata, require, run_ngspice, run_transient
+from .spice import MeasureError, deck_includes, environment, number, require, run_analysis, run_transient
 
 AMPLITUDE = 0.15
 RAMP_CYCLES = 3
 FULL_CYCLES = 20
 WINDOW_CYCLES = (20, 25)
 SAMPLES_PER_CYCLE = 64
-SWEEP_SPAN = 4.0
 POINTS_PER_DECADE = 100
 MIN_WINDOW_SAMPLES = 32
 
@@ -83,27 +82,12 @@ def parse_section(text):
 def section_fn(folder, includes, section):
     """fn of one section from an AC run, as the -90 degree point of vtapN/vtap(N-1)."""
     nominal = nominal_fn(section)
-    taps = " ".join(f"v(vtap{k})" for k in range(1, SECTIONS + 1))
-    deck = Path(folder) / "ac.sp"
-    deck.write_text("\n".join([
-        f"hohtap ac sweep for the fn of section {section}",
-        *includes,
-        "vsig vsig 0 dc {vcm} ac 1",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"ac dec {POINTS_PER_DECADE} {number(nominal / SWEEP_SPAN)} {number(nominal * SWEEP_SPAN)}",
-        f"wrdata ac.data v(vin) {taps}",
-        ".endc",
-        ".end",
-        "",
-    ]))
-    run_ngspice(deck, Path(folder) / "ac.log", outputs=["ac.data"])
-
-    freq, vectors = read_wrdata(Path(folder) / "ac.data", "frequency", complex_values=True)
+    vectors = ["v(vin)"] + [f"v(vtap{k})" for k in range(1, SECTIONS + 1)]
+    sweep = f"ac dec {POINTS_PER_DECADE} {number(nominal / SEARCH_SPAN)} {number(nominal * SEARCH_SPAN)}"
+    freq, found = run_analysis(folder, "ac", f"hohtap ac sweep for the fn of section {section}",
+                               [*includes, "vsig vsig 0 dc {vcm} ac 1"], sweep, vectors, "frequency", complex_values=True)
     below = "vin" if section == 1 else f"vtap{section - 1}"
-    reference, tap = require(vectors, [below, f"vtap{section}"], "ac.data")
+    reference, tap = require(found, [below, f"vtap{section}"], "ac.data")
     try:
         return find_fn(freq, tap / reference)
     except MeasureError as error:

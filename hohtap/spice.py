@@ -145,8 +145,8 @@ def run_ngspice(deck, log, outputs=()):
             raise MeasureError(f"{deck.name}: ngspice wrote no {name}, see {log}")
 
 
-def run_transient(folder, name, title, lines, vectors, step, stop):
-    """Run a transient of the given source lines and return time and the vectors, keyed as read_wrdata keys them."""
+def run_analysis(folder, name, title, lines, analysis, vectors, scale, complex_values):
+    """Run one analysis of the given source lines, write the vectors with wrdata, and read them back."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join([
         title,
@@ -157,15 +157,20 @@ def run_transient(folder, name, title, lines, vectors, step, stop):
         "set wr_vecnames",
         "set numdgt=12",
         "save " + " ".join(vectors),
-        f"tran {number(step)} {number(stop)} 0 {number(step)}",
+        analysis,
         f"wrdata {name}.data " + " ".join(vectors),
         ".endc",
         ".end",
         "",
     ]))
     run_ngspice(deck, Path(folder) / f"{name}.log", outputs=[f"{name}.data"])
+    return read_wrdata(Path(folder) / f"{name}.data", scale, complex_values=complex_values)
 
-    time, found = read_wrdata(Path(folder) / f"{name}.data", "time", complex_values=False)
+
+def run_transient(folder, name, title, lines, vectors, step, stop):
+    """Run a transient of the given source lines and return time and the vectors, keyed as read_wrdata keys them."""
+    analysis = f"tran {number(step)} {number(stop)} 0 {number(step)}"
+    time, found = run_analysis(folder, name, title, lines, analysis, vectors, "time", complex_values=False)
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{name}.data stops at {time[-1]:.6g} s, before {stop:.6g} s")
     return time, found
