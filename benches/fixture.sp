@@ -7,13 +7,15 @@
 .param vq28=4.2m
 .param vq35=3.0m
 .param iref0=5n
+.param iref_err=0
 
 * supply and ground, ramped in 100 us from vdd0 in a transient
 vsupply vdd 0 dc {vdd} pwl(0 {vdd0} 100u {vdd})
 vground vss 0 0
 
-* ptat reference current, drawn from vdd
-bref vdd ibias i = {iref0} * (temper + 273.15) / 300.15
+* ptat reference current from the host, drawn from vdd
+* a host's source gives nothing while vdd is down and none once the pin comes within 0.2 v of vdd
+bref vdd ibias i = {iref0} * (1 + {iref_err}) * (temper + 273.15) / 300.15 * (1 - exp(-max(v(vdd, ibias) - 0.2, 0) / 25m))
 
 * ptat q-source voltage from the host, through its 100 ohm
 bvq vqhost 0 v = {vq0} * (temper + 273.15) / 300.15 + {vq_err}
