@@ -4,8 +4,8 @@
 
 * interface settings, one value for every corner and sample
 .param vcm=1.14
-.param vq28=4.2m
-.param vq35=3.0m
+.param vq28=0
+.param vq35=-1.2m
 .param iref0=5n
 .param iref_err=0
 
