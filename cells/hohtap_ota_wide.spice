@@ -12,9 +12,15 @@ xdn srcn srcn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.
 * drain equalisers
 * both pair drains sit one native vgs under the output, so they are equal at balance and
 * neither follows vdd; this removes the supply term of the offset and most of the dc shift
-* under large swings, and lifts the dc gain of a follower from 0.976 to 0.997
+* under large swings, and lifts the dc gain of a follower from 0.976 to 0.995
 xep mir out drainp vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xen out out drainn vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* start-up clamp
+* with the output low, xep starves the mirror and the output stays low, a second stable
+* state at power-up; xstart lifts the output once it lies about 0.6 v under the input and
+* is off by over 0.3 v at the largest swing of a burst
+xstart vdd inp out vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * mirror, lvt for 0.46 v of vsg at ss and 0 c, 160 um2 each for matching
 * each side is a self-cascode, because a plain mirror's gain follows vdd - vsg - vout
