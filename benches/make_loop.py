@@ -37,7 +37,11 @@ def broken_copy(cell, name, devices, old_gate, new_gate, extra_ports):
 
 def fixture(prefix, subckt, extra):
     taps = " ".join(f"{prefix}_vtau{k}" for k in range(1, TAPS + 1))
-    lines = [f"b{prefix}_ref {prefix}_vdd {prefix}_ibias i = 5n * (temper + 273.15) / 300.15",
+    ibias = f"{prefix}_ibias"
+    vdd = f"{prefix}_vdd"
+    # the host's compliance, as in the interface fixture
+    lines = [f"b{prefix}_ref {vdd} {ibias} i = 5n * (temper + 273.15) / 300.15"
+             f" * (1 - exp(-max(v({vdd}, {ibias}) - 0.2, 0) / 25m))",
              f"v{prefix}_supply {prefix}_vdd 0 {{vdd}}",
              f"x{prefix} {prefix}_ibias {taps} {prefix}_vdd 0 {extra} {subckt}"]
     for k in range(1, TAPS + 1):
@@ -56,7 +60,8 @@ def main(argv=None):
     deck.append(broken_copy(cell, "hohtap_bias_le1", ["xfollow1"], "sense1", "gate1", ["sense1", "gate1"]))
     deck.append("")
     deck.append("* hohtap_bias with the loop of line end 8 broken between vtau8 and the gates that copy it")
-    deck.append(broken_copy(cell, "hohtap_bias_le8", ["xend8", "xcopy", "xcascode_copy"], "vtau8", "gate8", ["gate8"]))
+    deck.append(broken_copy(cell, "hohtap_bias_le8", ["xend8", "xend8_cascode", "xcopya", "xcopyb", "xcopy_cascode"], "vtau8", "gate8",
+                            ["gate8"]))
     deck.append("")
     deck.append("* line end 1, each tap loaded with four tau units")
     deck += fixture("le1", "hohtap_bias_le1", "le1_drive le1_gate")
