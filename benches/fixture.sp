@@ -1,6 +1,7 @@
 * hohtap interface: supply, reference, q source, input drive and tap loads
 * each bench defines vsig (the source behind the 10 kOhm), vq0, vq_err (the host's
-* error on vq, zero unless a row sets it) and vdd0 (the supply at t = 0)
+* error on vq, zero unless a row sets it) and vdd0 (the supply at t = 0); ramp, the supply's
+* rise time, is 100 us unless a row sets it
 
 * interface settings, one value for every corner and sample
 .param vcm=1.14
@@ -9,8 +10,10 @@
 .param iref0=5n
 .param iref_err=0
 
-* supply and ground, ramped in 100 us from vdd0 in a transient
-vsupply vdd 0 dc {vdd} pwl(0 {vdd0} 100u {vdd})
+.param ramp=100u
+
+* supply and ground, ramped from vdd0 over ramp in a transient
+vsupply vdd 0 dc {vdd} pwl(0 {vdd0} {ramp} {vdd})
 vground vss 0 0
 
 * ptat reference current from the host, drawn from vdd
