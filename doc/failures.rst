@@ -190,3 +190,137 @@ Cause
 
 Fix
    The bench runs in plain batch mode with .save.
+
+No start-up with a host's reference
+-----------------------------------
+
+Symptom
+   With a reference that gives nothing within 0.2 V of vdd, a block
+   without a start-up path from vdd stayed off after a 100 us ramp at
+   every corner, with ibias at vdd - 0.2 V and under 0.1 nA from the
+   supply.
+
+Cause
+   The three start-up diodes of the first cut needed ibias to rise about
+   three diode drops over sense1, which only the bench's ideal source gave.
+
+Fix
+   A high-vt PMOS feeds sense1 from vdd while kick is low. A 0.2 pF MIM
+   holds kick low while vdd rises, and a mirror unit lifts it to vdd once
+   the block runs, which leaves under 3 pA of leakage at ff_hot.
+
+Tap current against ibias moved with the corner
+-----------------------------------------------
+
+Symptom
+   A tau unit under the section's native cascode carried 4.57 times ibias
+   on vtau1 at tt, 4.35 at ss_cold and 4.82 at ff_hot with the first cut's
+   block, and the line-end ratio ran from 7.34 to 8.66.
+
+Cause
+   The replicas' drains sat at 0.23 to 0.74 V while a tau device's drain
+   sits near 0.26 V, and the mirror cascode held its drain within 50 mV of
+   the reference only at tt.
+
+Fix
+   Every replica sits under the section's native cascode, and each side of
+   the mirror is a self-cascode. The ratio is now 4.68 to 4.83, and the
+   line-end ratio 7.87 to 8.01.
+
+Self-cascode mirror of LVT devices at ff_hot
+--------------------------------------------
+
+Symptom
+   The 1:8 mirror gave 8.43 at ff_hot and 8.11 at tt.
+
+Cause
+   At 0.6 nA a pfet_01v8_lvt unit needs only 0.11 V of VSG at ff_hot, which
+   left the reference side's long device at 3.6 U_T of VDS and the output
+   side's at 8 U_T.
+
+Fix
+   The mirror uses pfet_01v8, and both sides now sit within 5 mV. The
+   ratio is 8.01 to 8.03.
+
+Series replicas off the unit's law
+----------------------------------
+
+Symptom
+   Four nfet_01v8_lvt devices of 7/16 in series carried 2.6%, 3.8% and
+   0.9% more current at the tap-1 density than at the tap-8 density, taken
+   against a tau unit, at tt, ss_cold and ff_hot.
+
+Cause
+   The upper devices' raised sources change the subthreshold slope in the
+   model, so a stack is not one long device, and more so at the higher
+   density.
+
+Fix
+   Two devices of 7/20 in series, off by 1.0%, 1.7% and 0.1%. One device
+   of 7/20 tracks exactly but would carry 16.7 nA at tap 1.
+
+Loop bench in a dead operating point
+------------------------------------
+
+Symptom
+   The loop bench gave line end 8 a loop gain of -67 dB at tt, with ibias
+   at 4 kV.
+
+Cause
+   The bench's reference was a current source with no compliance, and with
+   ibias on a cascoded node the solver settled on the block's off state.
+
+Fix
+   The loop bench's reference has the host's compliance, as in the
+   interface fixture.
+
+Line-end 1 cascode out of saturation at ff_hot
+----------------------------------------------
+
+Symptom
+   The DC loop gain of line end 1 was 373 at ff_hot against about 10^4 at
+   tt and ss_cold.
+
+Cause
+   The native follower needs almost no VGS at ff_hot, so sense1 sat 24 mV
+   over vtau1 and left the native cascode of the line-end device with
+   31 mV of VDS.
+
+Fix
+   An nfet_01v8_lvt follower holds sense1 0.3 to 0.4 V over vtau1, and the
+   gain is about 10^4 at every corner.
+
+Line end 8 margin after the longer tilt line
+--------------------------------------------
+
+Symptom
+   With the 12.8 MOhm line the loop of line end 8 had 51 to 56 degrees of
+   phase margin.
+
+Cause
+   The loaded line's pole halved, and the sink mirror (five gates of
+   16 um2 on 1.5 nA) put another pole near 14 kHz.
+
+Fix
+   Sink units of 1/4 and a half-unit zero resistor. The margin is 70.6 to
+   75 degrees.
+
+Late cascade after a slow ramp at ss_cold
+-----------------------------------------
+
+Symptom
+   After a 10 ms ramp at ss_cold, the startup bench gave 16.8 dB of
+   selectivity against 20 dB, with tap 8's current still settling in the
+   20 to 30 ms window. The 100 us ramp gave 37.2 dB.
+
+Cause
+   Not the bias block, which holds its final vtau1 within 8 mV from 6 ms
+   on. The sections work only once vdd passes about 1.13 V (7 ms), and
+   each then slews its two 7 pF capacitors from 0 V at its own tail
+   current, 2.7 nA at tap 8. Tap 1 came up at 7 ms, tap 5 at 10.5 ms,
+   tap 7 at 14.5 ms and tap 8 at 18.5 ms.
+
+Fix
+   Open. A start-up current boost from the bias block while the cascade
+   slews was tried once and did not hold, since its timer ran from the
+   boosted currents.

@@ -87,7 +87,7 @@ is not built yet. Both stand in signoff/pending.
 | vdd | 1.62 to 1.98 V, 0 to 70 C |
 | vss | ground, the reference of vq |
 | vin | 1.14 V common mode plus signal, from a source of 10 kOhm or less |
-| ibias | PTAT reference current of 5 nA x T/300.15 K drawn from vdd into the pin |
+| ibias | PTAT reference current of 5 nA x T/300.15 K within 5%, drawn from vdd into the pin. The block holds the pin at least 0.75 V under vdd, so a source that gives nothing within 0.2 V of vdd serves. |
 | vq | PTAT voltage of VQ0 x T/300.15 K through at most 100 Ohm, within 0.2 mV, measured against hohtap's own vss. VQ0 is 4.2 mV for Q 2.8 and 3.0 mV for Q 3.5. It sinks the feedback bias current, 67 nA at tt. |
 | vtap1 to vtap8 | tap voltages, each loaded by the next section and at most 10 fF |
 | iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink |
@@ -106,7 +106,7 @@ burst_vq_limits).
 | hohtap_ota_wide | inp inn out mir vtau vdd vss | nfet_01v8_lvt pair, one diode per side, self-cascoded pfet_01v8_lvt mirror, tau bias device |
 | hohtap_ota_narrow | inp inn mir out vtau vq vss | nfet_01v8_lvt pair on a wide OTA's mirror, Q bias devices with sources on vq under a native cascode |
 | hohtap_tap | mir iout vdd | scaled unidirectional current copy |
-| hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end drivers, tilt line of seven res_high_po segments |
+| hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end replicas under the section's native cascode, self-cascoded 1:8 mirror, line-end drivers, start-up from vdd, tilt line of seven res_high_po segments |
 | hohtap_section | vin vout iout vtau vq vdd vss | A1 and A3 on one mirror, A2, two 7 pF cap_mim_m3_1, tap copy |
 | hohtap_cascade | vin vq ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias and eight sections |
 
@@ -139,6 +139,21 @@ These runs were made outside CI, each on the schematic.
   C1 = C2, Q 2.8 at gQ/g1 = 1.25), so that lever is worth about 20% in rms.
   Per-section capacitance is the other lever. Neither is in this attempt,
   and the supply row leaves 5 nA for more current.
+
+- Bias block. The block draws 22.6 nA at tt with the reference (20.0 nA at
+  ss_cold, 26.7 nA at ff_hot), from an operating point of the block alone
+  with three tau units on every tap. A tau unit under the section's native
+  cascode carries 4.75, 4.68 and 4.83 times ibias on vtau1 at tt, ss_cold
+  and ff_hot, and 7.93, 7.87 and 8.01 times its vtau8 current, where the
+  first cut's block gave 4.57, 4.35 and 4.82 and 7.99, 7.34 and 8.66. The
+  residual spread comes from the two-device line-end replicas and from
+  xend8's width. The line ends hold their voltage within 0.2 kOhm while
+  line end 1 sources or line end 8 sinks 14 nA more, and each can take the
+  other direction only up to the line current (about 6 nA, 5.4 nA at
+  ss_cold). Without its start-up devices the block stays off at every
+  corner after a 100 us ramp, and with them it starts at every corner
+  after 100 us and 10 ms ramps. Leakage from the start-up devices once up
+  is under 3 pA at ff_hot.
 
 ## Layout
 
