@@ -14,8 +14,8 @@ xtau1a bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.0
 xtau1b bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ as xtau1a
 xtau2a bias2 vtau stack2 vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=10 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ a2 tail, two in series for half of a1
 xtau2b stack2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=10 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ as xtau2a
-xqa biasq vtau stackq vss sky130_fd_pr__nfet_01v8_lvt w=7.97 l=10 ad=2.31 as=2.31 pd=16.52 ps=16.52 $ q current 0.57 of a1, sets q 2.8 with vq at vss
-xqb stackq vtau vq vss sky130_fd_pr__nfet_01v8_lvt w=7.97 l=10 ad=2.31 as=2.31 pd=16.52 ps=16.52 $ as xqa, source on vq for the trim
+xqa biasq vtau stackq vss sky130_fd_pr__nfet_01v8_lvt w=7.74 l=10 ad=2.24 as=2.24 pd=16.08 ps=16.08 $ q current 0.57 of a1, sets q 2.8 with vq at vss
+xqb stackq vtau vq vss sky130_fd_pr__nfet_01v8_lvt w=7.74 l=10 ad=2.24 as=2.24 pd=16.08 ps=16.08 $ as xqa, source on vq for the trim
 
 * cascodes
 * a native on vtau holds each bias drain near 0.27 v whatever the pair's common mode
