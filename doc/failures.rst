@@ -321,6 +321,71 @@ Cause
    tap 7 at 14.5 ms and tap 8 at 18.5 ms.
 
 Fix
-   Open. A start-up current boost from the bias block while the cascade
-   slews was tried once and did not hold, since its timer ran from the
-   boosted currents.
+   A start-up current boost from the bias block while the cascade slews
+   was tried once and did not hold, since its timer ran from the boosted
+   currents. The start-up clamp of the wide OTA (see the entry on its
+   second stable state) mended it: 37.5 dB at ss_cold after a 10 ms
+   ramp.
+
+Second stable state of the wide OTA at power-up
+-----------------------------------------------
+
+Symptom
+   With the pair drains equalised by natives whose gates sit on the
+   output, the idd bench at ss_cold ended at 66 nA with tap 1 at 22 mV,
+   and 3 to 7 of the 40 mismatch runs of the ac bench at ss_cold and
+   ff_hot found no operating point (source stepping failed).
+
+Cause
+   The mirror-side native takes its current only while the output is up.
+   With the output low it starves the mirror, the output device carries
+   nothing, and the output stays low.
+
+Fix
+   A start-up clamp (xstart, nfet_01v8_lvt W0.5/L4 from vdd to the
+   output, gate on the input) lifts an output that lies about 0.6 V under
+   its input and is off in operation. Gating the mirror-side native from
+   the input instead also removed the state, but doubled the DC shift
+   under a 150 mV swing (1.0 to 1.9 mV on one section at tt), and two
+   natives in parallel on output and input acted as a maximum circuit
+   (3.4 to 4.3 mV). The clamp also brought the startup row at ss_cold with
+   a 10 ms ramp from 16.8 dB to 37.5 dB, because each output now rises
+   through the clamp instead of slewing from 0 V at its tail current.
+
+DC shift against the mirror length
+----------------------------------
+
+Symptom
+   One section at ff_hot under a 150 mV tone at its fn shifted its output
+   by 7.2 mV with W20/L4 mirror devices, 1.9 mV with L8 and 1.0 mV with
+   L16.
+
+Cause
+   The mirror's output conductance turns the swing of the output into an
+   even-order error of its current.
+
+Fix
+   Mirror devices of L16. A narrow pair of W10/L2 in place of W5/L1 cut
+   the shift from 0.85 to 0.71 mV on one section at ff_hot, and the worst
+   burst figure from 0.98 to 0.68 mVpp (ff_hot, section 1).
+
+Q tilted by the mirror pole
+---------------------------
+
+Symptom
+   With W20/L16 mirror devices the nominal Q fell from 2.64 at section 1
+   to 2.30 at section 8 at ss_cold and reached 3.06 at section 1 at
+   ff_hot (one section with a replica bias), a spread of 1.32 against the
+   1.35 that the 2.38 to 3.22 window allows.
+
+Cause
+   The mirror's gate capacitance (about 5 pF for two W20/L16 devices) puts
+   a pole within a few times fn, which adds phase and raises Q. The ratio
+   of that pole to fn moves with the MIM corner (11.5%) and with the
+   mirror's approach to moderate inversion at the high tap currents.
+   Wider devices made it worse (Q 5.3 at section 1, ff_hot, with W40).
+
+Fix
+   Mirror devices of W10/L16, and the tap copy with them at W2.5/L16. The
+   cascade then gave Q 2.77 to 2.43 at ss_cold and 3.12 to 2.73 at ff_hot
+   from section 1 to 8, nominal devices.
