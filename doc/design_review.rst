@@ -117,3 +117,85 @@ eased.
      - The interface states that VQ must lie within 0.2 mV of
        VQ0 T/300.15 K, measured against hohtap's own vss.
      - the VQ tolerance rows of the project's configuration
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed by reading its netlists, operating points and
+waveforms, with a few short runs on copies of its decks. The findings
+below were each shown by a failing case, and each is repaired or still
+open as stated. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Q fell from 3.38 at section 1 to 2.38 at section 8 at tt, because
+       the tau devices' drains followed the pair's common mode while the
+       Q devices sat under a cascode, in another model bin. The tilt hid
+       the burst row's real margin.
+     - costs margin
+     - All six bias devices of a section (A1's tail, A2's tail, the Q
+       stack) are nfet_01v8_lvt at W of 7 um or more and L of 10 to 20 um,
+       one bin, each under the same native cascode, so their ratio sets Q.
+       The remaining tilt from the mirror pole was cut with W10/L16 mirror
+       devices.
+     - rows q_section_s1 to q_section_s8 at every corner; section_q of
+       the drawn section; burst row
+   * - 11
+     - Q 2.8 needed a PTAT VQ of 4.2 mV within 0.2 mV, and with vq at vss
+       section 1 came close to oscillation.
+     - blocks use
+     - Q 2.8 with vq tied to vss, set by the bias-device ratio. VQ trims
+       Q around it, and the Q 3.5 setting is VQ0 = -1.2 mV.
+     - every ac, burst, thd and noise run (vq at vss); q_mean_vq_limits
+       and burst_vq_limits at 0.2 mV either side
+   * - 12
+     - Start-up was not shown. The bench reference had unlimited
+       compliance and started the bias block through diodes that a host's
+       reference cannot feed.
+     - blocks the specification
+     - The fixture's reference gives nothing at vdd = 0 and nothing within
+       0.2 V of vdd. The bias block starts from vdd, and each wide OTA has
+       a start-up clamp against a second stable state.
+     - startup row (100 us and 10 ms ramps, every corner)
+   * - 13
+     - The bias replicas' drains drifted against the section tails, so fn1
+       met its window by 0.5% and the supply row by 1.7%, and the
+       interface gave no ibias tolerance.
+     - blocks use
+     - Every replica sits under the section's native cascode, the 1:8
+       mirror is a tracking self-cascode, and the interface states ibias
+       within 5%.
+     - rows fn_first_ibias_limits and fn_last_ibias_limits (40 samples at
+       each end)
+   * - 14
+     - The tap DC level followed vdd (tap 8 6, 64 and 130 mV over vin at
+       ss_cold, tt and ff_hot), with a low-frequency supply gain near
+       0.2 V/V at tap 8.
+     - costs margin
+     - Both pair drains of every wide OTA, and of the narrow OTA on them,
+       sit one native vgs under the output.
+     - supply bench: rows tap8_supply_shift and tap8_supply_ripple
+   * - 15
+     - Noise at tap 8 was 669 uV at ff_hot against 500 uV, 80% of each
+       section's share from A1 and A3.
+     - the open row
+     - tau2 = 2 tau1, a bias block of half the current, a narrow pair of
+       four times the area. The row is still missed (see the noise record
+       in the README).
+     - noise row, listed as unmet in signoff/pending
+   * - 16
+     - A section lost 0.21 dB of DC gain, so tap 8's peak was 1.8 dB under
+       a unity-gain cascade of the fitted sections.
+     - for the model
+     - The drain equalisers raised a follower's DC gain from 0.976 to
+       about 0.997. The model is to take each section's gain from block
+       runs.
+     - model_agreement row, listed as not built in signoff/pending
