@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim loop-deck clean
+.PHONY: all signoff check test sim loop-deck crossings clean
 
 all: signoff
 
@@ -25,6 +25,15 @@ test:
 # one bench at one corner while designing
 sim:
 	signoff sim signoff/hohtap.toml $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the ranges, outside ci
+CROSSINGS := fast_hot_low slow_low_rc fast_high_rc
+crossings:
+	@for bench in func range loop startup ac; do \
+		for corner in $(CROSSINGS); do \
+			signoff sim crossings/hohtap_crossings.toml $$bench --corner $$corner || exit $$?; \
+		done; \
+	done
 
 # the loop bench's broken copies of the bias block, after any change to it
 loop-deck:
