@@ -1,10 +1,11 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim loop-deck clean
+.PHONY: all signoff check test sim loop-deck layout layout-png clean
 
 all: signoff
 
@@ -29,6 +30,17 @@ sim:
 # the loop bench's broken copies of the bias block, after any change to it
 loop-deck:
 	$(PYTHON) benches/make_loop.py
+
+# the drawn section, written to build/layout/hohtap_section.gds
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/hohtap_section.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/hohtap_section.tcl < /dev/null
+	test -s build/layout/hohtap_section.gds
+
+# the picture in doc/, from the drawn section
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/hohtap_section.gds doc/section_layout.png
 
 clean:
 	rm -rf build spec

@@ -6,5 +6,4 @@ xmp drainp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=1
 xmn drainn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xmp
 
 * wire load estimate
-cwtail tail vss 3f
 .ends hohtap_ota_narrow

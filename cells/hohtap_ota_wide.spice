@@ -30,12 +30,4 @@ xmo out_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=40.
 xmoc out mir out_x vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmdc, costs about 60 mv at the top of the window
 
 * wire load estimate
-cwmir mir vss 10f
-cwout out vss 10f
-cwdrainp drainp vss 3f
-cwdrainn drainn vss 3f
-cwsrcp srcp vss 2f
-cwsrcn srcn vss 2f
-cwmir_x mir_x vss 2f
-cwout_x out_x vss 2f
 .ends hohtap_ota_wide

@@ -30,13 +30,4 @@ xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 xtap m2 iout vdd hohtap_tap
 
 * wire load estimate
-cwv1 v1 vss 20f
-cwvout vout vss 20f
-cwm1 m1 vss 10f
-cwtail1 tail1 vss 5f
-cwtail2 tail2 vss 5f
-cwtailq tailq vss 5f
-cwbias1 bias1 vss 3f
-cwbias2 bias2 vss 3f
-cwbiasq biasq vss 3f
 .ends hohtap_section
