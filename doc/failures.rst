@@ -190,3 +190,47 @@ Cause
 
 Fix
    The bench runs in plain batch mode with .save.
+
+N tip implant spacing between abutted natives
+---------------------------------------------
+
+Symptom
+   The first drawing of the section failed DRC with hvntm.2 between each
+   pair of neighbouring natives (6 in KLayout, 12 in Magic).
+
+Cause
+   Each native's n tip implant is grown from its own diffusion. With the
+   guard rings of neighbours on one centre line the implants lay 0.66 um
+   apart, under the 0.7 um of the rule.
+
+Fix
+   The natives stand 0.1 um apart, so that their rings still overlap.
+
+Both capacitors on one net
+--------------------------
+
+Symptom
+   LVS found one MIM capacitor where the schematic has two, with v1 and
+   vout joined.
+
+Cause
+   The wiring helper put a via1, with its metal1 pad, at the start of every
+   drop, also under the via stack from a top plate, where it touched the
+   vout track 0.6 um above the v1 track.
+
+Fix
+   A drop that starts on a via2 gets no via1 there.
+
+Stale device cells after a size change
+--------------------------------------
+
+Symptom
+   After the tap copy's length went from 8 to 16 um, DRC reported varactor,
+   poly contact and tap rules at the tap, and LVS found a cap_var_lvt.
+
+Cause
+   Magic's load reads a cell of that name from the working folder, so the
+   generator drew the new device over the one saved by the previous run.
+
+Fix
+   The script deletes its own cells before it draws them.

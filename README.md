@@ -142,5 +142,68 @@ These runs were made outside CI, each on the schematic.
 
 ## Layout
 
-There is no layout yet. The section's drawing, extraction and LVS are open
-items in signoff/pending.
+![drawn section](doc/section_layout.png)
+
+The section is drawn by a Magic script, layout/hohtap_section.tcl, from the
+kit's device generators, and `make layout` writes
+build/layout/hohtap_section.gds. It measures 126.2 um by 72.7 um (9083 um2).
+The devices stand in three rows under the two MIM capacitors, which face
+each other across a 4.5 um gap where their top plates come down to the
+wiring.
+
+| row | devices, left to right |
+|---|---|
+| mirrors (top) | A1's mirror (xmdc, xmd, xmo, xmoc), A2's mirror in the same order, tap copy |
+| amplifiers | A1's diode, pair and diode, A3's pair, both start-up clamps, the seven natives (A1's equalisers, the cascodes of tau1, Q and tau2, A2's equalisers), A2's diode, pair and diode |
+| bias (bottom) | dummy, xqa, xtau2a, xtau1a, xtau1b, xtau2b, xqb, dummy |
+
+The three bias groups share one centroid in the middle of the bias row, and
+the dummies at its ends have gate, source and drain on vss. The natives abut
+in one thick-oxide region, 0.1 um apart because their n tip implants need
+0.7 um of space. Neighbouring devices share their guard rings. The wiring
+runs in metal1 tracks in the channels between the rows, reached from each
+device by metal2. Metal3 and above are left to the capacitors, whose
+bottom plates cover the rows on vss.
+
+| port | track |
+|---|---|
+| vin, vtau | metal1, channel under the amplifier row, left edge |
+| vout | metal1, channel over the amplifier row, right edge |
+| iout | metal1, over the mirror row, right edge |
+| vq | metal1, under the bias row, right edge |
+| vdd, vss | metal1 rails over the top and under the bottom guard rings, full width |
+
+Every device size is set in one table at the top of the script, and the rows
+and channels are placed from the generators' drawn frames. A change of size
+is made in that table, followed by `make layout` and
+`signoff run signoff/hohtap_section.toml`. The section's configuration reads
+the built GDS, so `make layout` must run before `make check`.
+
+The configuration of kind analog, signoff/hohtap_section.toml, runs DRC,
+LVS against the section's schematic and its children's (listed together as
+the schematic), extraction of wiring capacitance, and the section bench on
+the extracted netlist. The bench drives one section through 10 kOhm at the
+1.14 V common mode, loads it with a second section, ties vq to vss through
+the host's 100 Ohm, and biases vtau with a PTAT current of
+23.8 nA x T/300.15 K x 8^(-(k-1)/7) into a unit tau device (W = 8 um,
+L = 16 um) under a native cascode. A second-order fit of vout over vin gives
+Q and fn.
+
+| corner | section | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
+|---|---|---|---|---|---|
+| tt | 1 | 2.817 | 2.801 | 3733 | 3924 |
+| tt | 8 | 2.482 | 2.468 | 482 | 506 |
+| ss_cold | 1 | 2.656 | 2.637 | 3318 | 3470 |
+| ss_cold | 8 | 2.319 | 2.304 | 427 | 446 |
+| ff_hot | 1 | 3.065 | 3.056 | 4237 | 4480 |
+| ff_hot | 8 | 2.655 | 2.643 | 550 | 581 |
+
+The extracted figures come from `signoff run signoff/hohtap_section.toml`,
+the schematic ones from `signoff sim signoff/hohtap_section.toml section
+--schematic`. The layout moves Q by under 0.02. It lowers fn by about 5%,
+because the extraction adds about 330 fF from each top plate to vss. Section
+8 at ss_cold misses the lower bound of 2.38 in the schematic as well, so the
+shortfall is the circuit's and stands in signoff/pending.
+
+The layout fault (tests/faults/q_stack_wrong_track.patch) drops the middle
+of the Q stack onto the tau2 stack's track, and LVS catches it.
