@@ -1,7 +1,7 @@
-# device sizes (w l in um), as in the section's schematic
+# device sizes (w l in um, total w as in the section's schematic, then fingers)
 array set size {
-    pair        {20 2}
-    diode       {20 2}
+    pair        {20 2 2}
+    diode       {20 2 2}
     equaliser   {10 4}
     mirror      {20 16}
     selfcascode {20 0.5}
@@ -35,8 +35,8 @@ set top hohtap_section
 
 # rules used by the wiring
 set grid 0.005
-set pitch 0.7
-set margin 0.9
+set pitch 0.6
+set margin 0.6
 set group_gap 2.0
 set cap_gap 4.5
 
@@ -103,10 +103,11 @@ proc bounds {boxes} {
 proc device {role} {
     global size kind frame terminal
     set cell ${::top}_$role
-    lassign $size($role) w l
+    lassign $size($role) w l fingers
+    if {$fingers eq ""} {set fingers 1}
     load $cell -silent
     set generator $kind($role)
-    set parameters [dict merge [sky130::${generator}_defaults] [list w $w l $l]]
+    set parameters [dict merge [sky130::${generator}_defaults] [list w [expr {$w / $fingers}] l $l nf $fingers]]
     sky130::${generator}_draw $parameters
     save $cell
     set frame($role) [lmap value [property FIXED_BBOX] {expr {$value * $::grid}}]
@@ -117,17 +118,31 @@ proc device {role} {
         return
     }
 
-    # the four contact rows of a one-finger device: source, drain and both gate ends
-    foreach r [rects $cell viali] {
+    # contact rows: source and drain strips (L, M for a middle one, R), and gate pieces at both ends
+    set strips {}
+    set upper {}
+    set lower {}
+    foreach r [lsort -real -index 0 [rects $cell viali]] {
         lassign $r x1 y1 x2 y2
         set xc [expr {($x1 + $x2) / 2.0}]
         set yc [expr {($y1 + $y2) / 2.0}]
         if {$y2 - $y1 > $x2 - $x1} {
-            set terminal($role,[expr {$xc < 0 ? "L" : "R"}]) [list $xc $y1 $y2]
+            lappend strips [list $xc $y1 $y2]
+        } elseif {$yc > 0} {
+            lappend upper [list $yc $x1 $x2]
         } else {
-            set terminal($role,[expr {$yc > 0 ? "T" : "B"}]) [list $yc $x1 $x2]
+            lappend lower [list $yc $x1 $x2]
         }
     }
+    set terminal($role,L) [lindex $strips 0]
+    set terminal($role,R) [lindex $strips end]
+    if {[llength $strips] == 3} {
+        set terminal($role,M) [lindex $strips 1]
+    }
+    set terminal($role,T) [lindex $upper 0]
+    set terminal($role,B) [lindex $lower 0]
+    set terminal($role,Tlast) [lindex $upper end]
+    set terminal($role,Blast) [lindex $lower end]
 }
 
 # instances, each placed by the lower left corner of its frame (the guard ring's centre line)
@@ -247,6 +262,21 @@ proc diode {name side end} {
     paint_box metal1 [expr {$sx - 0.115}] $sy [expr {$sx + 0.115}] $gy
 }
 
+# two fingers: the gate pieces joined at each end, the outer strips joined in metal2
+proc fingers {name} {
+    foreach end {T B} {
+        lassign [gate $name $end] y x1 x2
+        lassign [gate $name ${end}last] y last1 last2
+        paint_box metal1 [expr {$x2 - 0.05}] [expr {$y - 0.115}] [expr {$last1 + 0.05}] [expr {$y + 0.115}]
+    }
+    lassign [strip $name L] xl y1 y2
+    lassign [strip $name R] xr
+    set y [expr {($y1 + $y2) / 2.0}]
+    paint_via via1 $xl $y
+    paint_via via1 $xr $y
+    hwire metal2 $xl $xr $y
+}
+
 # channel tracks, numbered from the row below
 proc channel {index base nets} {
     global track
@@ -297,7 +327,7 @@ set y2 [channel 2 [expr {$y1 + [row_height $amplifier_row]}] {d1p d1n d2p d2n v1
 place_row 2 $centre $y2 $mirror_row
 set y3 [expr {$y2 + [row_height $mirror_row]}]
 set track(3,vdd) $y3
-set height [channel 3 $y3 {mir1 mir2 iout}]
+set height [expr {max([channel 3 $y3 {mir1 mir2 iout}], $cap_height)}]
 
 # capacitors over the amplifiers, top plates facing the gap between them
 set cap_bottom [expr {$height - $cap_height}]
@@ -328,10 +358,13 @@ foreach {name side end net} {
     drop $name $side $end $net
 }
 
-# amplifier row
-diode dp1 R top
+# amplifier row, pairs and diodes in two fingers with the outer strips on the source diode's net
+foreach name {dp1 mp1 mn1 dn1 dp2 mp2 mn2 dn2} {
+    fingers $name
+}
+diode dp1 L top
 diode dn1 L top
-diode dp2 R top
+diode dp2 L top
 diode dn2 L top
 diode en1 R top
 diode en2 L top
@@ -342,8 +375,8 @@ jumper start1 R start2 L
 jumper dp2 R mp2 L
 jumper mn2 R dn2 L
 foreach {name side end net} {
-    dp1 L bottom tail1  dn1 R bottom tail1  mp1 G bottom vin
-    mp1 R top d1p       mn1 L top d1n       mn1 G top v1
+    dp1 M bottom tail1  dn1 M bottom tail1  mp1 G bottom vin
+    mp1 M top d1p       mn1 M top d1n       mn1 G top v1
     mp3 L top d1p       mp3 G top v1        mp3 R bottom tailq
     mn3 G top vout      mn3 R top d1n
     start1 L top v1     start1 G bottom vin start1 R top vdd
@@ -355,9 +388,9 @@ foreach {name side end net} {
     cas2 L bottom bias2 cas2 G bottom vtau  cas2 R bottom tail2
     en2 G top vout      en2 R top d2n
     ep2 L top mir2      ep2 G top vout      ep2 R top d2p
-    dp2 L bottom tail2  dn2 R bottom tail2
-    mp2 R top d2p       mp2 G top v1
-    mn2 L top d2n       mn2 G top vout
+    dp2 M bottom tail2  dn2 M bottom tail2
+    mp2 M top d2p       mp2 G top v1
+    mn2 M top d2n       mn2 G top vout
 } {
     drop $name $side $end $net
 }

@@ -146,15 +146,15 @@ These runs were made outside CI, each on the schematic.
 
 The section is drawn by a Magic script, layout/hohtap_section.tcl, from the
 kit's device generators, and `make layout` writes
-build/layout/hohtap_section.gds. It measures 126.2 um by 72.7 um (9083 um2).
-The devices stand in three rows under the two MIM capacitors, which face
-each other across a 4.5 um gap where their top plates come down to the
-wiring.
+build/layout/hohtap_section.gds. It measures 126.2 um by 59.4 um (7498 um2),
+the footprint of the two MIM capacitors, which face each other across a
+4.5 um gap where their top plates come down to the wiring. The devices stand
+in three rows under them.
 
 | row | devices, left to right |
 |---|---|
 | mirrors (top) | A1's mirror (xmdc, xmd, xmo, xmoc), A2's mirror in the same order, tap copy |
-| amplifiers | A1's diode, pair and diode, A3's pair, both start-up clamps, the seven natives (A1's equalisers, the cascodes of tau1, Q and tau2, A2's equalisers), A2's diode, pair and diode |
+| amplifiers | A1's diode, pair and diode (two fingers each), A3's pair, both start-up clamps, the seven natives (A1's equalisers, the cascodes of tau1, Q and tau2, A2's equalisers), A2's diode, pair and diode |
 | bias (bottom) | dummy, xqa, xtau2a, xtau1a, xtau1b, xtau2b, xqb, dummy |
 
 The three bias groups share one centroid in the middle of the bias row, and
@@ -191,17 +191,19 @@ Q and fn.
 
 | corner | section | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
 |---|---|---|---|---|---|
-| tt | 1 | 2.817 | 2.801 | 3733 | 3924 |
-| tt | 8 | 2.482 | 2.468 | 482 | 506 |
-| ss_cold | 1 | 2.656 | 2.637 | 3318 | 3470 |
-| ss_cold | 8 | 2.319 | 2.304 | 427 | 446 |
-| ff_hot | 1 | 3.065 | 3.056 | 4237 | 4480 |
-| ff_hot | 8 | 2.655 | 2.643 | 550 | 581 |
+| tt | 1 | 2.805 | 2.801 | 3736 | 3924 |
+| tt | 8 | 2.465 | 2.468 | 482 | 506 |
+| ss_cold | 1 | 2.647 | 2.637 | 3320 | 3470 |
+| ss_cold | 8 | 2.304 | 2.304 | 427 | 446 |
+| ff_hot | 1 | 3.050 | 3.056 | 4240 | 4480 |
+| ff_hot | 8 | 2.644 | 2.643 | 550 | 581 |
 
 The extracted figures come from `signoff run signoff/hohtap_section.toml`,
 the schematic ones from `signoff sim signoff/hohtap_section.toml section
---schematic`. The layout moves Q by under 0.02. It lowers fn by about 5%,
-because the extraction adds about 330 fF from each top plate to vss. Section
+--schematic`. The layout moves Q by 0.01 or less. It lowers fn by about 5%,
+because the extraction adds about 330 fF from each top plate to vss, of
+which 0.30 pF is the overlap of metal4 on metal3 inside the capacitor that
+Magic counts beside the MIM device itself. Section
 8 at ss_cold misses the lower bound of 2.38 in the schematic as well, so the
 shortfall is the circuit's and stands in signoff/pending.
 
