@@ -464,7 +464,10 @@ foreach name {dummy_left qa tau2a tau1a tau1b tau2b qb dummy_right} {
     paint_via viali [lindex $origin($name) 0] $y0
 }
 foreach name {mdc1 md1 mo1 moc1 mdc2 md2 mo2 moc2} {
-    paint_via viali [lindex $origin($name) 0] $y3
+    lassign $origin($name) x y
+    if {abs($y + [lindex $frame($roleof($name)) 3] - $y3) < $grid} {
+        paint_via viali $x $y3
+    }
 }
 
 # ports
