@@ -433,3 +433,19 @@ Cause
 
 Fix
    The script deletes its own cells before it draws them.
+
+Two drops of one net too close after a size change
+--------------------------------------------------
+
+Symptom
+   With the narrow pair at W10/L2 the section failed DRC with met2.2 in the
+   channel over the bias row, between two drops to the bias1 track 0.1 um
+   apart.
+
+Cause
+   The wider amplifier row moved xcas1's drop, which comes down to the
+   track from above, next to xtau1b's, which comes up from below.
+
+Fix
+   Drops of one net that meet a track closer than the metal2 spacing are
+   joined along the track.

@@ -3,15 +3,15 @@ array set size {
     pair        {20 2 2}
     diode       {20 2 2}
     equaliser   {10 4}
-    mirror      {20 16}
-    selfcascode {20 0.5}
-    narrow      {5 1}
+    mirror      {10 16}
+    selfcascode {10 0.5}
+    narrow      {10 2}
     start       {0.5 4}
-    tap         {5 16}
+    tap         {2.5 16}
     tau1        {7.07 20}
     tau2        {7.07 10}
-    q           {7.6 10}
-    dummy       {7.6 10}
+    q           {7.74 10}
+    dummy       {7.74 10}
     cascode     {10 4}
     cap         {59 59}
 }
@@ -454,6 +454,13 @@ foreach key [array names reach] {
     if {$side in {left both}} {set x1 0.2}
     if {$side in {right both}} {set x2 [expr {$width - 0.2}]}
     hwire metal1 $x1 $x2 $track($channel,$net)
+
+    # drops of one net that meet a track from above and below too close for metal2 spacing are merged
+    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
+        if {$right - $left > 0 && $right - $left < 0.46} {
+            hwire metal2 $left $right $track($channel,$net)
+        }
+    }
     if {$side ne "none"} {
         set port($net) [list [expr {$side eq "right" ? $x2 : $x1}] $track($channel,$net)]
     }

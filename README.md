@@ -206,21 +206,20 @@ Q and fn.
 
 | corner | section | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
 |---|---|---|---|---|---|
-| tt | 1 | 2.805 | 2.801 | 3736 | 3924 |
-| tt | 8 | 2.465 | 2.468 | 482 | 506 |
-| ss_cold | 1 | 2.647 | 2.637 | 3320 | 3470 |
-| ss_cold | 8 | 2.304 | 2.304 | 427 | 446 |
-| ff_hot | 1 | 3.050 | 3.056 | 4240 | 4480 |
-| ff_hot | 8 | 2.644 | 2.643 | 550 | 581 |
+| tt | 1 | 2.872 | 2.849 | 3749 | 3935 |
+| tt | 8 | 2.604 | 2.594 | 484 | 508 |
+| ss_cold | 1 | 2.745 | 2.721 | 3331 | 3479 |
+| ss_cold | 8 | 2.463 | 2.454 | 429 | 448 |
+| ff_hot | 1 | 3.065 | 3.043 | 4256 | 4495 |
+| ff_hot | 8 | 2.794 | 2.773 | 555 | 587 |
 
 The extracted figures come from `signoff run signoff/hohtap_section.toml`,
 the schematic ones from `signoff sim signoff/hohtap_section.toml section
---schematic`. The layout moves Q by 0.01 or less. It lowers fn by about 5%,
-because the extraction adds about 330 fF from each top plate to vss, of
-which 0.30 pF is the overlap of metal4 on metal3 inside the capacitor that
-Magic counts beside the MIM device itself. Section
-8 at ss_cold misses the lower bound of 2.38 in the schematic as well, so the
-shortfall is the circuit's and stands in signoff/pending.
+--schematic`. Every value lies within the 2.38 to 3.22 of the section_q row.
+The layout raises Q by 0.01 to 0.025. It lowers fn by about 5%, because the
+extraction adds about 330 fF from each top plate to vss, of which 0.30 pF is
+the overlap of metal4 on metal3 inside the capacitor that Magic counts beside
+the MIM device itself.
 
 The layout fault (tests/faults/q_stack_wrong_track.patch) drops the middle
 of the Q stack onto the tau2 stack's track, and LVS catches it.
