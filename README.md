@@ -186,7 +186,7 @@ bottom plates cover the rows on vss.
 | vout | metal1, channel over the amplifier row, right edge |
 | iout | metal1, over the mirror row, right edge |
 | vq | metal1, under the bias row, right edge |
-| vdd, vss | metal1 rails over the top and under the bottom guard rings, full width |
+| vdd, vss | metal1 rails on the outer guard rings of the top and bottom rows, full width |
 
 Every device size is set in one table at the top of the script, and the rows
 and channels are placed from the generators' drawn frames. A change of size
