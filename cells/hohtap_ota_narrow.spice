@@ -6,5 +6,4 @@ xmp drainp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20
 xmn drainn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmp
 
 * wire load estimate
-cwtail tail vss 3f
 .ends hohtap_ota_narrow
