@@ -189,12 +189,14 @@ def environment(*names):
 
 
 def deck_includes(header, netlist, root=".", q35=False):
-    """The include lines of a command bench's decks, then the interface settings that each deck owns."""
+    """The include lines of a command bench's decks, then the interface settings that each deck owns.
+
+    The section comes from the netlist, which holds its extraction once it is drawn.
+    """
     root = Path(root).resolve()
     files = [
         Path(header),
         Path(netlist),
-        Path("cells/hohtap_section.spice"),
         Path("cells/hohtap_cascade.spice"),
         Path("benches/fixture.sp"),
     ]
