@@ -29,8 +29,8 @@ xhost cm cm narrow_out host_mir narrow_drainp narrow_drainn host_tail vdd vss ho
 xhost_off host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72
 xnarrow inp cm narrow_drainp narrow_drainn narrow_tail vss hohtap_ota_narrow
 xnarrow_cascode narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnarrow_qa narrow_bias vtau narrow_stack vss sky130_fd_pr__nfet_01v8_lvt w=7.74 l=10 ad=2.24 as=2.24 pd=16.08 ps=16.08
-xnarrow_qb narrow_stack vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.74 l=10 ad=2.24 as=2.24 pd=16.08 ps=16.08
+xnarrow_qa narrow_bias vtau narrow_stack vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36
+xnarrow_qb narrow_stack vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36
 vnarrow narrow_out cm 0
 
 .control

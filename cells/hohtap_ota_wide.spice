@@ -24,10 +24,10 @@ xstart vdd inp out vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=
 
 * mirror, lvt for 0.46 v of vsg at ss and 0 c, 160 um2 each for matching
 * each side is a self-cascode, because a plain mirror's gain follows vdd - vsg - vout
-xmd mir_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmdc mir mir mir_x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ l=0.5 runs about 180 times denser, so mir_x sits a few u_t under vdd
-xmo out_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmoc out mir out_x vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmdc, costs about 60 mv at the top of the window
+xmd mir_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmdc mir mir mir_x vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ l=0.5 runs about 180 times denser, so mir_x sits a few u_t under vdd
+xmo out_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmoc out mir out_x vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xmdc, costs about 60 mv at the top of the window
 
 * wire load estimate
 .ends hohtap_ota_wide

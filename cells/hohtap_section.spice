@@ -14,8 +14,8 @@ xtau1a bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.0
 xtau1b bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ as xtau1a
 xtau2a bias2 vtau stack2 vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=10 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ a2 tail, two in series for half of a1
 xtau2b stack2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=10 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ as xtau2a
-xqa biasq vtau stackq vss sky130_fd_pr__nfet_01v8_lvt w=7.74 l=10 ad=2.24 as=2.24 pd=16.08 ps=16.08 $ q current 0.57 of a1, sets q 2.8 with vq at vss
-xqb stackq vtau vq vss sky130_fd_pr__nfet_01v8_lvt w=7.74 l=10 ad=2.24 as=2.24 pd=16.08 ps=16.08 $ as xqa, source on vq for the trim
+xqa biasq vtau stackq vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36 $ q current 0.57 of a1, sets q 2.8 with vq at vss
+xqb stackq vtau vq vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36 $ as xqa, source on vq for the trim
 
 * cascodes
 * a native on vtau holds each bias drain near 0.27 v whatever the pair's common mode
@@ -23,9 +23,9 @@ xcas1 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd
 xcas2 tail2 vtau bias2 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcasq tailq vtau biasq vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* 7 pf each
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+* 6.6 pf each, and about 0.35 pf more from the wiring in the extraction
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=57.6 l=57.6
+xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=57.6 l=57.6
 
 xtap m2 iout vdd hohtap_tap
 

@@ -3,17 +3,17 @@ array set size {
     pair        {20 2 2}
     diode       {20 2 2}
     equaliser   {10 4}
-    mirror      {10 16}
-    selfcascode {10 0.5}
+    mirror      {5 16}
+    selfcascode {5 0.5}
     narrow      {10 2}
     start       {0.5 4}
-    tap         {2.5 16}
+    tap         {1.25 16}
     tau1        {7.07 20}
     tau2        {7.07 10}
-    q           {7.74 10}
-    dummy       {7.74 10}
+    q           {7.88 10}
+    dummy       {7.88 10}
     cascode     {10 4}
-    cap         {59 59}
+    cap         {57.6 57.6}
 }
 
 set kind(pair)        sky130_fd_pr__nfet_01v8_lvt
