@@ -13,8 +13,8 @@ all: signoff
 signoff:
 	signoff run signoff/hohtap.toml
 
-# the tests: the measurements' own tests, then sign-off of every configuration
-check: test
+# the tests: the measurements' own tests, then sign-off of every configuration on the drawn section
+check: test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
