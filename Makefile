@@ -10,7 +10,7 @@ CORNER ?= tt
 all: signoff
 
 # the main job: every check of the cascade's configuration
-signoff:
+signoff: layout
 	signoff run signoff/hohtap.toml
 
 # the tests: the measurements' own tests, then sign-off of every configuration on the drawn section

@@ -16,8 +16,10 @@ xsink4 vtau8 sink vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 
 * line end 8 compensation
 * the sink drives the loaded line as a current source, so its loop needs a zero: xzero8 is a pseudo-resistor that tracks i_tau8 / u_t
+* the network returns to vdd and not to vss, because ibias held to vss would put all of the supply's
+* ripple on xinvert8's vsg above a few hundred hertz
 xcomp8 ibias comp8 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf, dominant pole
-xzero8 comp8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit at vds = 0, about 17 mohm, zero near 3 khz
+xzero8 comp8 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=16 ad=1.65 as=1.65 pd=11.98 ps=11.98 $ 1.4 mirror units at vds = 0, about 17 mohm, zero near 3 khz
 
 * copy of line end 8
 xcopya copya vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ two in series as one 7/40 device, the geometry of line end 1

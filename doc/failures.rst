@@ -449,3 +449,23 @@ Cause
 Fix
    Drops of one net that meet a track closer than the metal2 spacing are
    joined along the track.
+
+Supply ripple through line end 8's compensation
+-----------------------------------------------
+
+Symptom
+   With the second bias block the supply bench gave a gain of 0.17 V/V
+   from vdd to tap 8 near 700 Hz at ff_hot (0.12 at tt), against 0.012
+   with the first cut's block, and vtau1 to vtau8 carried 0.19 to
+   0.26 V/V of the ripple between 2 and 3.5 kHz.
+
+Cause
+   The compensation network of line end 8 returned to vss, so above a
+   few hundred hertz it held ibias, the gate of xinvert8, still against
+   vss while xinvert8's source moved with vdd.
+
+Fix
+   The network returns to vdd through a pfet pseudo-resistor on the 1:8
+   mirror's gate. The gain fell to 0.037, 0.018 and 0.054 V/V at tt,
+   ss_cold and ff_hot, and the loop margins stayed at 69.9 degrees or
+   more.
