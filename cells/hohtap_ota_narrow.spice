@@ -5,5 +5,4 @@
 xmp drainp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 um2, about 1.2 mv sigma
 xmn drainn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmp
 
-* wire load estimate
 .ends hohtap_ota_narrow

@@ -29,5 +29,4 @@ xmdc mir mir mir_x vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=
 xmo out_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmoc out mir out_x vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xmdc, costs about 60 mv at the top of the window
 
-* wire load estimate
 .ends hohtap_ota_wide

@@ -29,5 +29,4 @@ xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=57.6 l=57.6
 
 xtap m2 iout vdd hohtap_tap
 
-* wire load estimate
 .ends hohtap_section
