@@ -29,7 +29,7 @@ sim:
 
 # each block's shortest bench at the crossings of the ranges, outside ci
 CROSSINGS := fast_hot_low slow_low_rc fast_high_rc
-crossings:
+crossings: layout
 	@for bench in func range loop startup ac; do \
 		for corner in $(CROSSINGS); do \
 			signoff sim crossings/hohtap_crossings.toml $$bench --corner $$corner || exit $$?; \

@@ -10,14 +10,22 @@ cascade draws under 300 nA from 1.8 V.
 A section follows the improved section of Watts, Kerns, Lyon and Mead
 (Improved Implementation of the Silicon Cochlea, section IV). Both forward
 amplifiers are source-degenerated wide-range OTAs with one diode per side, and
-the feedback amplifier is a plain narrow OTA that shares the first forward
-amplifier's mirror. The forward range is about 2.1 times the feedback range,
-well above the 1.23 that the large-signal stability bound needs, so a Q above
-2.63 holds for large inputs. Q is set by Q-source control, a PTAT voltage on
-the sources of the feedback amplifier's bias devices.
+the feedback amplifier is a plain narrow OTA whose drains join the first
+forward amplifier's. The forward range is about 2.06 times the feedback
+range, well above the 1.23 that the large-signal stability bound needs, so a
+Q above 2.63 holds for large inputs. A2 runs at half of A1's current
+(tau2 = 2 tau1), which needs a feedback gain of only 1.25 times A1's for
+Q 2.8 and lowers the noise.
+
+Q is set by geometry. The tails of A1 and A2 and the feedback amplifier's
+bias stack are one group of nfet_01v8_lvt devices in one model bin, each
+under the same native cascode on vtau, so the ratio of their currents sets Q
+with vq tied to vss. A voltage on vq trims Q around that. Both pair drains of
+every forward amplifier sit one native gate-source voltage under its output,
+so the tap DC level no longer follows vdd and a large swing barely shifts it.
 
 ```
-            vq (Q-source line, PTAT voltage from the host)
+            vq (tied to vss for Q 2.8, a trim voltage otherwise)
              |              |                         |
  vin --->[ section 1 ]-->[ section 2 ]--> ... -->[ section 8 ]
              |    |         |    |                    |    |
@@ -30,55 +38,71 @@ the sources of the feedback amplifier's bias devices.
 
 ## Commands
 
-The main job, every sign-off check of the cascade:
+The main job, every sign-off check of the cascade on the drawn section:
 
     make signoff
 
-The tests, which run the measurements' own tests (pytest) and then
-`signoff run` on every configuration in signoff/:
+The tests, which run the measurements' own tests (pytest), draw the section
+and then run `signoff run` on every configuration in signoff/:
 
     make check
 
 `.ci/run` installs what these need and calls `make check`. One bench at one
-corner while designing: `make sim BENCH=ac CORNER=tt`.
+corner while designing: `make sim BENCH=ac CORNER=tt`. `make layout` draws
+the section into build/layout/, and `make crossings` runs each block's
+shortest bench at the crossings of the ranges (outside CI).
 
 The project needs `signoff`, the sign-off command installed on its machines,
-together with ngspice and the sky130A kit under `$PDK_ROOT`. signoff judges
-every locked row of the specification at the typical, slow and fast corners,
-with 40 fixed-seed mismatch samples where matching matters. The last line of
-its output is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item stands in signoff/pending, which CI prints.
+together with ngspice, Magic and netgen, and the sky130A kit under
+`$PDK_ROOT`. signoff judges every locked row of the specification at the
+typical, slow and fast corners, with 40 fixed-seed mismatch samples where
+matching matters. The last line of its output is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+in signoff/pending, which CI prints.
 
 ## Results
 
-All figures below come from the schematic (transistor level, junction areas
-and estimated wire loads, no layout) in one run of
-`signoff run signoff/hohtap.toml`. The corners are tt (27 C, 1.8 V), ss_cold
-(0 C, 1.62 V, resistors and capacitors high) and ff_hot (70 C, 1.98 V,
-resistors and capacitors low).
+The cascade's figures below come from one run of
+`signoff run signoff/hohtap.toml` in which every section is the extracted
+layout (wiring capacitance from Magic) and the bias block is its schematic
+with junction areas and estimated wire loads. signoff's own table calls these
+figures schematic, because the configuration is of kind models and the bias
+block is not drawn. The rows at the ends of the ibias tolerance come from
+`signoff sim signoff/hohtap.toml ac` at each corner on the same netlists. The
+corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
+high) and ff_hot (70 C, 1.98 V, resistors and capacitors low).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 31.0 | 39.1 | 24.2 | met |
-| burst ripple, worst section (mVpp) | at most 1 | 0.34 | 0.20 | 0.63 | met |
-| burst ripple with VQ 0.2 mV off, worst (mVpp) | at most 1 | 0.38 | 0.22 | 0.65 | met |
-| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.249 | 1.232 | 1.269 | met |
-| fn1, 40 samples (Hz) | 3000 to 5000 | 3614 to 4133 | 3015 to 3468 | 4387 to 4963 | met |
-| fn8, 40 samples (Hz) | 300 to 700 | 507 to 550 | 457 to 498 | 559 to 603 | met |
-| mean section Q, 40 samples | 2.38 to 3.22 | 2.85 | 2.68 | 3.07 | met |
-| mean section Q with VQ 0.2 mV off | 2.38 to 3.22 | 2.77 to 2.95 | 2.61 to 2.78 | 2.99 to 3.17 | met |
-| sigma of Q over mean, worst section | at most 0.12 | 0.092 | 0.089 | 0.093 | met |
-| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 1.37 | 1.29 | 1.44 | met |
-| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 587 | 518 | 669 | missed |
-| supply current (nA) | at most 300 | 295.0 | | | met |
-| linear range ratio, wide over narrow | at least 1.23 | 2.08 | 2.10 | 2.06 | met |
-| phase margin, worst of three loops (deg) | at least 60 | 76.9 | 82.0 | 73.8 | met |
+| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 31.5 | 40.5 | 23.6 | met |
+| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 31.3 | 37.4 | 23.6 | met |
+| burst ripple, worst section (mVpp) | at most 1 | 0.37 | 0.21 | 0.67 | met |
+| burst ripple with VQ 0.2 mV off, worst (mVpp) | at most 1 | 0.39 | 0.22 | 0.71 | met |
+| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.246 | 1.237 | 1.257 | met |
+| fn1, 40 samples (Hz) | 3000 to 5000 | 3737 to 4097 | 3266 to 3608 | 4316 to 4685 | met |
+| fn8, 40 samples (Hz) | 300 to 700 | 488 to 532 | 429 to 470 | 561 to 606 | met |
+| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3552 to 4298 | 3105 to 3785 | 4103 to 4915 | met |
+| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 464 to 558 | 408 to 493 | 533 to 636 | met |
+| mean section Q, 40 samples | 2.38 to 3.22 | 2.79 | 2.67 | 2.97 | met |
+| mean section Q with VQ 0.2 mV off | 2.38 to 3.22 | 2.70 to 2.88 | 2.58 to 2.75 | 2.87 to 3.05 | met |
+| Q of sections 1 to 8, nominal devices | 2.38 to 3.22 | 2.91 to 2.57 | 2.80 to 2.45 | 3.08 to 2.71 | met |
+| sigma of Q over mean, worst section | at most 0.12 | 0.087 | 0.089 | 0.083 | met |
+| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 1.63 | 1.70 | 1.53 | met |
+| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 503 | 417 | 635 | missed |
+| supply current (nA) | at most 300 | 288.1 | | | met |
+| supply current, 40 samples (nA) | at most 300 | 278.0 to 298.4 | | | met |
+| linear range ratio, wide over narrow | at least 1.23 | 2.06 | 2.08 | 2.06 | met |
+| phase margin, worst of three loops (deg) | at least 60 | 72.6 | 74.4 | 69.9 | met |
+| tap 8 DC shift from 1.62 to 1.98 V supply (mV) | at most 10 | 1.71 | 1.83 | 1.66 | met |
+| gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.037 | 0.018 | 0.054 | met |
 | model against transistors, tap 8 peak gain (dB) | at most 1.5 | | | | no model yet |
-| stretch: mean Q at the Q 3.5 setting | 2.975 to 4.025 | 3.52 | 3.25 | 3.90 | met |
-| stretch: burst at the Q 3.5 setting (mVpp) | at most 1 | 0.57 | 0.27 | 0.86 | met |
+| stretch: mean Q at the Q 3.5 setting | 2.975 to 4.025 | 3.46 | 3.25 | 3.76 | met |
+| stretch: burst at the Q 3.5 setting (mVpp) | at most 1 | 0.63 | 0.40 | 0.94 | met |
 
-The noise row is the one figure that is not met, and the Verilog-A model
-is not built yet. Both stand in signoff/pending.
+The noise row is missed after three recorded attempts (see the design
+records), and the Verilog-A model is not built yet. Both stand in
+signoff/pending. The drawn section alone passes its own configuration,
+signoff/hohtap_section.toml, with SIGNOFF PASS (see Layout).
 
 ## Interface
 
@@ -88,59 +112,88 @@ is not built yet. Both stand in signoff/pending.
 | vss | ground, the reference of vq |
 | vin | 1.14 V common mode plus signal, from a source of 10 kOhm or less |
 | ibias | PTAT reference current of 5 nA x T/300.15 K within 5%, drawn from vdd into the pin. The block holds the pin at least 0.75 V under vdd, so a source that gives nothing within 0.2 V of vdd serves. |
-| vq | PTAT voltage of VQ0 x T/300.15 K through at most 100 Ohm, within 0.2 mV, measured against hohtap's own vss. VQ0 is 4.2 mV for Q 2.8 and 3.0 mV for Q 3.5. It sinks the feedback bias current, 67 nA at tt. |
+| vq | tied to hohtap's own vss for Q 2.8, through at most 100 Ohm. A PTAT voltage of VQ0 x T/300.15 K trims Q, and VQ0 = -1.2 mV is the Q 3.5 setting. The pin sinks the feedback bias current, 69 nA at tt. |
 | vtap1 to vtap8 | tap voltages, each loaded by the next section and at most 10 fF |
 | iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink |
 
-A VQ 0.2 mV low raises the mean Q by about 0.10 at tt, and the ideal
-Q-source law puts alpha at 1, where every section oscillates with no input,
-about 6 mV low (an estimate, not simulated), so the host must hold the 0.2 mV
-tolerance. The ac
-and burst benches are run at both ends of it (rows q_mean_vq_limits and
-burst_vq_limits).
+About 0.2 mV on vq moves the mean Q by 0.09 at tt, and the ac and burst
+benches are run with vq 0.2 mV either side of vss (rows q_mean_vq_limits and
+burst_vq_limits), so a vq line that picks up 0.2 mV of ground drop is
+covered. No supply sequence is needed: the cascade starts from a dead supply
+with the host's reference applied, after supply ramps of 100 us and 10 ms.
 
 ## Cells
 
 | cell | ports | contents |
 |---|---|---|
-| hohtap_ota_wide | inp inn out mir vtau vdd vss | nfet_01v8_lvt pair, one diode per side, self-cascoded pfet_01v8_lvt mirror, tau bias device |
-| hohtap_ota_narrow | inp inn mir out vtau vq vss | nfet_01v8_lvt pair on a wide OTA's mirror, Q bias devices with sources on vq under a native cascode |
+| hohtap_ota_wide | inp inn out mir drainp drainn tail vdd vss | nfet_01v8_lvt pair, one diode per side, native drain equalisers, self-cascoded pfet_01v8_lvt mirror, start-up clamp |
+| hohtap_ota_narrow | inp inn drainp drainn tail vss | nfet_01v8_lvt pair on a wide OTA's equalised drains |
 | hohtap_tap | mir iout vdd | scaled unidirectional current copy |
 | hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end replicas under the section's native cascode, self-cascoded 1:8 mirror, line-end drivers, start-up from vdd, tilt line of seven res_high_po segments |
-| hohtap_section | vin vout iout vtau vq vdd vss | A1 and A3 on one mirror, A2, two 7 pF cap_mim_m3_1, tap copy |
+| hohtap_section | vin vout iout vtau vq vdd vss | A1 and A3 on one pair of drains, A2, the bias group of A1's tail, A2's tail and the Q stack under native cascodes, two 6.6 pF cap_mim_m3_1, tap copy |
 | hohtap_cascade | vin vq ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias and eight sections |
 
 ## Design records
 
-These runs were made outside CI, each on the schematic.
+These runs were made outside CI. Each names its run and netlist.
 
-- VCM. A DC sweep of a wide-OTA follower's input common mode at ss, 0 C and
-  1.62 V with 22 nA of tail current kept the tail current and gm within 3% of
-  their trend from 0.76 to 1.52 V (0.63 to 1.54 V at 2.8 nA), so VCM is
-  1.14 V, the centre of the 22 nA window. At tt and 1.8 V the window is 0.65
-  to 1.72 V. The sweep was repeated with the final OTA, with the same edges.
+- VCM. A DC sweep of the input common mode of a wide-OTA follower with A1's
+  tail group at ss, 0 C and 1.62 V (a scratch deck on the schematic) kept the
+  tail current within 3% of its value at 1.14 V and the follower's error
+  under 10 mV from 0.845 to 1.490 V at section 1's current (30.9 nA), 0.755
+  to 1.530 V at section 6's and 0.715 to 1.545 V at section 8's. At tt and
+  1.8 V the section 1 window is 0.745 to 1.700 V. VCM stays at 1.14 V. The
+  tail's native cascode raised the floor of the window by about 0.1 V over
+  the first cut's.
 - Swing against the window. Under the burst at section 8's fn at ss_cold,
-  the widest v1 swing is 0.875 to 1.393 V (section 6), inside the 0.63 to
-  1.54 V window by at least 0.15 V (burst bench, ss_cold, section 8, in the
-  sign-off run).
-- Tap 8 DC offset. Twelve mismatch samples at tt (seeds 1 to 12, kit section
-  tt_mm, operating point) gave a tap 8 offset against vin of 57.1 mV mean and
-  9.3 mV sigma (63.6 mV without mismatch). The mean is systematic. It comes
-  mostly from the drain-voltage difference between the two sides of each
-  OTA, since widening the pair's output-side device by 8% cut the rise per
-  section from 7.7 to 3 mV in a scratch run of an earlier OTA. Tap 1 gave
-  8.5 mV mean and 7.5 mV sigma.
-- Noise, attempt 1 of 3. With C1 = C2 = 7 pF and 295.0 nA of supply current
-  at tt, the noise at tap 8 is 587 uV at tt, 518 uV at ss_cold and 669 uV at
-  ff_hot, against 500 uV (sign-off run). The product of noise power and
-  supply current is 1.02e-13 V2A at tt. A one-section comparison at equal
-  fn, Q and core current (an earlier OTA, tt) gave 155.6 uV with equal time
-  constants and 124.6 uV with A2's tail current halved (tau2 = 2 tau1,
-  C1 = C2, Q 2.8 at gQ/g1 = 1.25), so that lever is worth about 20% in rms.
-  Per-section capacitance is the other lever. Neither is in this attempt,
-  and the supply row leaves 5 nA for more current.
-
-- Bias block. The block draws 22.6 nA at tt with the reference (20.0 nA at
+  the widest v1 swing is 0.884 to 1.389 V (section 6), inside section 6's
+  window by 0.13 V at the bottom (burst bench in the sign-off run, extracted
+  sections).
+- DC shift under a large swing. During the burst at section 1's fn at
+  ff_hot, the mean of taps 1, 2 and 3 rose by 0.87, 1.96 and 2.25 mV over
+  their level before it, against 1.23, 2.65 and 3.24 mV for the first cut
+  (burst bench at ff_hot, section 1; the first cut rerun from its own commit
+  on its schematic). Sections 1 to 3 add 0.87, 1.09 and 0.29 mV, against
+  1.23, 1.42 and 0.59 mV.
+- Supply and tap 8 level. The supply bench (sign-off run) puts tap 8 within
+  7.2 mV of vin at 1.62 and 1.98 V at every corner, and moves it by 1.66 to
+  1.83 mV over that supply range, where the first cut moved it by about
+  120 mV. A small ripple on vdd reaches tap 8 with a gain of 0.003 to 0.007
+  at 100 Hz and at most 0.054 over the band. The twelve-sample DC mismatch
+  record of the tap 8 offset (57.1 mV mean, 9.3 mV sigma) is the first
+  cut's and was not rerun.
+- Noise, attempt 1 of 3, the first cut. With C1 = C2 = 7 pF and 295.0 nA of
+  supply current at tt, the noise at tap 8 was 587 uV at tt, 518 uV at
+  ss_cold and 669 uV at ff_hot (sign-off run, schematic).
+- Noise, attempt 2 of 3. Q set by the bias group's geometry with vq at vss,
+  tau2 = 2 tau1, drain equalisers, a narrow pair of W10/L2, mirrors of
+  W10/L16 and the bias block at half its current gave 491 uV at tt, 402 uV at
+  ss_cold and 627 uV at ff_hot with 284.6 nA at tt (`signoff sim` noise and
+  idd, schematic sections). A per-device .noise breakdown at ff_hot gave A1
+  52%, A3 34% and A2 14% of the power, nearly all of it shot noise of the
+  channels, and sections 3 to 7 about 70% of it. The bias block's share was
+  0.3%.
+- Noise, attempt 3 of 3. Mirrors of W5/L16, which cut the pole that raises Q
+  at ff_hot, lowered the mean Q at ff_hot from 2.99 to 2.86 and gave
+  473 uV, 393 uV and 596 uV at tt, ss_cold and ff_hot with 287.7 nA
+  (`signoff sim`, extracted sections, 7 pF). That version missed fn1 at the
+  low ibias end at ss_cold (2939 Hz), because the extraction adds about
+  0.35 pF to each capacitor node, so the MIMs were trimmed to 6.6 pF and Q
+  retuned: 503 uV, 417 uV and 635 uV in the sign-off run with 288.1 nA.
+  Noise power at a fixed fn and Q falls as the capacitance, and the current
+  that keeps fn rises with it, so 500 uV at ff_hot needs about 1.6 times the
+  core's 240 nA, which the 300 nA supply row does not leave. The row stays
+  unmet with its best figure of 596 uV (attempt 3 at 7 pF).
+- Crossings. `make crossings` ran func, range, loop, startup and ac at ff,
+  70 C and 1.62 V with resistors and capacitors low, at ss, 0 C and 1.62 V
+  with them low, and at ff, 70 C and 1.98 V with them high (extracted
+  sections, schematic bias block). Every row held: selectivity 23.6, 26.4
+  and 37.2 dB, range ratio 2.06 to 2.08, phase margin 69.7 degrees or more,
+  startup 23.6 dB or more after both ramps, mean Q 2.97, 2.77 and 2.81, fn1
+  4494, 4256 and 3596 Hz, fn8 584, 559 and 467 Hz. These runs preceded the
+  last change of the capacitors and of line end 8's compensation and were
+  not repeated after them.
+- Bias block. The block alone (scratch operating points, schematic) draws 22.6 nA at tt with the reference (20.0 nA at
   ss_cold, 26.7 nA at ff_hot), from an operating point of the block alone
   with three tau units on every tap. A tau unit under the section's native
   cascode carries 4.75, 4.68 and 4.83 times ibias on vtau1 at tt, ss_cold
@@ -154,6 +207,8 @@ These runs were made outside CI, each on the schematic.
   corner after a 100 us ramp, and with them it starts at every corner
   after 100 us and 10 ms ramps. Leakage from the start-up devices once up
   is under 3 pA at ff_hot.
+  Line end 8's compensation was later returned to vdd for supply rejection
+  (see doc/failures.rst), which left the block's current unchanged.
 
 ## Layout
 
@@ -161,7 +216,7 @@ These runs were made outside CI, each on the schematic.
 
 The section is drawn by a Magic script, layout/hohtap_section.tcl, from the
 kit's device generators, and `make layout` writes
-build/layout/hohtap_section.gds. It measures 126.2 um by 59.4 um (7498 um2),
+build/layout/hohtap_section.gds. It measures 123.4 um by 58.0 um (7158 um2),
 the footprint of the two MIM capacitors, which face each other across a
 4.5 um gap where their top plates come down to the wiring. The devices stand
 in three rows under them.
@@ -206,20 +261,25 @@ Q and fn.
 
 | corner | section | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
 |---|---|---|---|---|---|
-| tt | 1 | 2.872 | 2.849 | 3749 | 3935 |
-| tt | 8 | 2.604 | 2.594 | 484 | 508 |
-| ss_cold | 1 | 2.745 | 2.721 | 3331 | 3479 |
-| ss_cold | 8 | 2.463 | 2.454 | 429 | 448 |
-| ff_hot | 1 | 3.065 | 3.043 | 4256 | 4495 |
-| ff_hot | 8 | 2.794 | 2.773 | 555 | 587 |
+| tt | 1 | 2.853 | 2.821 | 3933 | 4128 |
+| tt | 8 | 2.614 | 2.597 | 508 | 533 |
+| ss_cold | 1 | 2.747 | 2.718 | 3493 | 3649 |
+| ss_cold | 8 | 2.491 | 2.476 | 450 | 470 |
+| ff_hot | 1 | 3.008 | 2.973 | 4467 | 4717 |
+| ff_hot | 8 | 2.776 | 2.748 | 583 | 616 |
 
 The extracted figures come from `signoff run signoff/hohtap_section.toml`,
-the schematic ones from `signoff sim signoff/hohtap_section.toml section
---schematic`. Every value lies within the 2.38 to 3.22 of the section_q row.
-The layout raises Q by 0.01 to 0.025. It lowers fn by about 5%, because the
-extraction adds about 330 fF from each top plate to vss, of which 0.30 pF is
-the overlap of metal4 on metal3 inside the capacitor that Magic counts beside
-the MIM device itself.
+which ends in SIGNOFF PASS (DRC clean in KLayout's and Magic's rules, LVS
+matched, 36 devices and 7 ports), the schematic ones from
+`signoff sim signoff/hohtap_section.toml section --schematic`. Every value
+lies within the 2.38 to 3.22 of the section_q row. The layout raises Q by
+0.015 to 0.035. It lowers fn by about 5%, because the extraction adds about
+0.35 pF from each top plate to vss, of which 0.30 pF is the overlap of metal4
+on metal3 inside the capacitor that Magic counts beside the MIM device
+itself. The capacitor's top plate lies between those two layers, so that
+share looks counted twice. The design is centred on the extracted netlist
+(6.6 pF MIMs), so a layout without that share would run about 5% faster,
+which fn1 at the high ibias end at ff_hot (4915 Hz) would not hold.
 
 The layout fault (tests/faults/q_stack_wrong_track.patch) drops the middle
 of the Q stack onto the tau2 stack's track, and LVS catches it.
