@@ -187,12 +187,10 @@ These runs were made outside CI. Each names its run and netlist.
 - Crossings. `make crossings` ran func, range, loop, startup and ac at ff,
   70 C and 1.62 V with resistors and capacitors low, at ss, 0 C and 1.62 V
   with them low, and at ff, 70 C and 1.98 V with them high (extracted
-  sections, schematic bias block). Every row held: selectivity 23.6, 26.4
-  and 37.2 dB, range ratio 2.06 to 2.08, phase margin 69.7 degrees or more,
-  startup 23.6 dB or more after both ramps, mean Q 2.97, 2.77 and 2.81, fn1
-  4494, 4256 and 3596 Hz, fn8 584, 559 and 467 Hz. These runs preceded the
-  last change of the capacitors and of line end 8's compensation and were
-  not repeated after them.
+  sections, schematic bias block, nominal devices). Every row held:
+  selectivity 23.7, 26.6 and 36.5 dB, range ratio 2.06 to 2.08, phase margin
+  69.9 degrees or more, startup 23.7 dB or more after both ramps, mean Q
+  2.95, 2.75 and 2.85, fn1 4485, 4246 and 3624 Hz, fn8 584, 559 and 471 Hz.
 - Bias block. The block alone (scratch operating points, schematic) draws 22.6 nA at tt with the reference (20.0 nA at
   ss_cold, 26.7 nA at ff_hot), from an operating point of the block alone
   with three tau units on every tap. A tau unit under the section's native
