@@ -4,7 +4,7 @@ import sys
 import numpy as np
 
 from .linear import SECTIONS, nominal_fn
-from .spice import MeasureError, number, read_wrdata, require
+from .spice import MeasureError, print_figures, read_wrdata, require
 
 BAND = (0.1, 3.0)
 COVERAGE = (0.5, 1.5)
@@ -157,14 +157,7 @@ def main(argv=None):
         print("fit: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    try:
-        lines = measure(path)
-    except MeasureError as error:
-        print(f"fit: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {number(value)}")
-    return 0
+    return print_figures("fit", lambda: measure(path))
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import sys
 
 from .burst import parse_section
 from .fit import fit_section, search_band
-from .spice import MeasureError, number, read_wrdata, require
+from .spice import MeasureError, print_figures, read_wrdata, require
 
 
 def measure(path, section):
@@ -30,17 +30,14 @@ def main(argv=None):
         print("section: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
 
-    try:
-        text = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_SECTION")
+    text = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_SECTION")
+
+    def compute():
         if text is None:
             raise MeasureError("no section given and SIGNOFF_SECTION is not set")
-        lines = measure(path, parse_section(text))
-    except MeasureError as error:
-        print(f"section: {error}", file=sys.stderr)
-        return 1
-    for name, value in lines:
-        print(f"{name} = {number(value)}")
-    return 0
+        return measure(path, parse_section(text))
+
+    return print_figures("section", compute)
 
 
 if __name__ == "__main__":

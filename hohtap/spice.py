@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -219,3 +220,15 @@ def deck_includes(header, netlist, root=".", q35=False):
 
 def number(value):
     return f"{value:.9g}"
+
+
+def print_figures(program, compute):
+    """Print the "name = value" lines that compute() returns, or its error, and give the exit status."""
+    try:
+        lines = compute()
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {number(value)}")
+    return 0
