@@ -12,7 +12,7 @@ xdn srcn srcn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.
 * drain equalisers
 * both pair drains sit one native vgs under the output, so they are equal at balance and
 * neither follows vdd; this removes the supply term of the offset and most of the dc shift
-* under large swings, and lifts the dc gain of a follower from 0.976 to 0.995
+* under large swings, and lifts the dc gain of a follower from 0.976 to about 0.997
 xep mir out drainp vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xen out out drainn vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -22,11 +22,13 @@ xen out out drainn vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.
 * is off by over 0.3 v at the largest swing of a burst
 xstart vdd inp out vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
-* mirror, lvt for 0.46 v of vsg at ss and 0 c, 160 um2 each for matching
-* each side is a self-cascode, because a plain mirror's gain follows vdd - vsg - vout
+* mirror, lvt for 0.46 v of vsg at ss and 0 c
+* w5 keeps the gate capacitance small, because the mirror's pole adds phase that raises q most
+* at ff_hot and at the high tap currents; l16 keeps its output conductance, and so the dc shift
+* under large swings, low; each side is a self-cascode, because a plain mirror's gain follows vdd - vsg - vout
 xmd mir_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmdc mir mir mir_x vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ l=0.5 runs about 180 times denser, so mir_x sits a few u_t under vdd
+xmdc mir mir mir_x vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ l=0.5 runs 32 times denser, so mir_x sits a few u_t under vdd
 xmo out_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmoc out mir out_x vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xmdc, costs about 60 mv at the top of the window
+xmoc out mir out_x vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ as xmdc
 
 .ends hohtap_ota_wide

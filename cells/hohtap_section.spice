@@ -14,7 +14,7 @@ xtau1a bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.0
 xtau1b bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ as xtau1a
 xtau2a bias2 vtau stack2 vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=10 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ a2 tail, two in series for half of a1
 xtau2b stack2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=10 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ as xtau2a
-xqa biasq vtau stackq vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36 $ q current 0.57 of a1, sets q 2.8 with vq at vss
+xqa biasq vtau stackq vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36 $ q current 0.56 of a1, sets q 2.8 with vq at vss
 xqb stackq vtau vq vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36 $ as xqa, source on vq for the trim
 
 * cascodes
