@@ -1,4 +1,5 @@
 import numpy as np
+from scipy import signal
 
 SECTIONS = 8
 FN_FIRST_HZ = 4000.0
@@ -64,44 +65,14 @@ def cascade_state_space(fns, qs, gains=None):
     return a, b, c
 
 
-def expm(matrix):
-    """Matrix exponential by scaling and squaring of a degree-12 Taylor sum."""
-    norm = np.linalg.norm(matrix, 1)
-    squarings = max(0, int(np.ceil(np.log2(norm / 0.25)))) if norm > 0 else 0
-    scaled = matrix / 2.0 ** squarings
-    result = np.eye(len(matrix))
-    term = np.eye(len(matrix))
-    for order in range(1, 13):
-        term = term @ scaled / order
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
-
-
 def simulate(fns, qs, gains, step, source):
-    """Taps of the cascade for an input that is linear between samples.
+    """Taps of the cascade for an input sampled every step, one row per tap.
 
-    The first-order-hold discretisation is exact for a piecewise-linear
-    source, which is what a SPICE PWL source applies. The cascade starts at
-    rest. Returns one row per tap, sampled like the source.
+    lsim holds the input linear between samples, as a SPICE PWL source does,
+    and starts the cascade at rest.
     """
     a, b, c = cascade_state_space(fns, qs, gains)
-    n = len(a)
-    augmented = np.zeros((n + 2, n + 2))
-    augmented[:n, :n] = a * step
-    augmented[:n, n:n + 1] = b * step
-    augmented[n, n + 1] = 1.0
-    exponential = expm(augmented)
-    phi = exponential[:n, :n]
-    hold = exponential[:n, n]
-    ramp = exponential[:n, n + 1]
-
     source = np.asarray(source, dtype=float)
-    states = np.zeros((len(source), n))
-    x = np.zeros(n)
-    for i in range(len(source) - 1):
-        states[i] = x
-        x = phi @ x + hold * source[i] + ramp * (source[i + 1] - source[i])
-    states[-1] = x
-    return c @ states.T
+    time = step * np.arange(len(source))
+    _, taps, _ = signal.lsim((a, b, c, np.zeros((len(c), 1))), source, time)
+    return np.atleast_2d(taps.T)
