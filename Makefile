@@ -5,16 +5,16 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim loop-deck crossings layout layout-png clean
+.PHONY: all signoff check test sim loop-deck crossings layout layout-png model clean
 
 all: signoff
 
 # the main job: every check of the cascade's configuration
-signoff: layout
+signoff: layout model
 	signoff run signoff/hohtap.toml
 
 # the tests: the measurements' own tests, then sign-off of every configuration on the drawn section
-check: test layout
+check: model test layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit $$?; \
@@ -24,12 +24,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
-sim:
+sim: model
 	signoff sim signoff/hohtap.toml $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the ranges, outside ci
 CROSSINGS := fast_hot_low slow_low_rc fast_high_rc
-crossings: layout
+crossings: layout model
 	@for bench in func range loop startup ac; do \
 		for corner in $(CROSSINGS); do \
 			signoff sim crossings/hohtap_crossings.toml $$bench --corner $$corner || exit $$?; \
@@ -46,6 +46,13 @@ layout:
 	rm -f build/layout/hohtap_section.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/hohtap_section.tcl < /dev/null
 	test -s build/layout/hohtap_section.gds
+
+# the section model, compiled for ngspice
+model: build/models/hohtap_section.osdi
+
+build/models/hohtap_section.osdi: models/hohtap_section.va
+	mkdir -p build/models
+	openvaf $< -o $@
 
 # the picture in doc/, from the drawn section
 layout-png: layout

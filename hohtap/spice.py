@@ -146,8 +146,8 @@ def run_ngspice(deck, log, outputs=()):
             raise MeasureError(f"{deck.name}: ngspice wrote no {name}, see {log}")
 
 
-def run_analysis(folder, name, title, lines, analysis, vectors, scale, complex_values):
-    """Run one analysis of the given source lines, write the vectors with wrdata, and read them back."""
+def run_control(folder, name, title, lines, control, outputs):
+    """Run a deck of the given source lines and control lines in its own folder."""
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join([
         title,
@@ -157,14 +157,18 @@ def run_analysis(folder, name, title, lines, analysis, vectors, scale, complex_v
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "save " + " ".join(vectors),
-        analysis,
-        f"wrdata {name}.data " + " ".join(vectors),
+        *control,
         ".endc",
         ".end",
         "",
     ]))
-    run_ngspice(deck, Path(folder) / f"{name}.log", outputs=[f"{name}.data"])
+    run_ngspice(deck, Path(folder) / f"{name}.log", outputs=outputs)
+
+
+def run_analysis(folder, name, title, lines, analysis, vectors, scale, complex_values):
+    """Run one analysis of the given source lines, write the vectors with wrdata, and read them back."""
+    control = ["save " + " ".join(vectors), analysis, f"wrdata {name}.data " + " ".join(vectors)]
+    run_control(folder, name, title, lines, control, [f"{name}.data"])
     return read_wrdata(Path(folder) / f"{name}.data", scale, complex_values=complex_values)
 
 
