@@ -196,6 +196,10 @@ open as stated. No limit of the specification was eased.
        a unity-gain cascade of the fitted sections.
      - for the model
      - The drain equalisers raised a follower's DC gain from 0.976 to
-       about 0.997. The model is to take each section's gain from block
-       runs.
-     - model_agreement row, listed as not built in signoff/pending
+       about 0.997. The model takes each amplifier's output conductance,
+       and so each section's DC gain, from block runs of the drawn section
+       at the corner (0.9995 at 50 Hz for section 1 at tt).
+     - model bench: rows model_agreement, model_fn_first and
+       model_fn_last; ``tests/test_model.py`` recovers known parameters
+       from synthetic block runs and checks the compiled model against
+       its equations

@@ -469,3 +469,47 @@ Fix
    mirror's gate. The gain fell to 0.037, 0.018 and 0.054 V/V at tt,
    ss_cold and ff_hot, and the loop margins stayed at 69.9 degrees or
    more.
+
+Model section damped far more than the drawn one
+------------------------------------------------
+
+Symptom
+   A linear section built from the block run's dc transconductances of
+   section 1 at tt (244.6, 127.3 and 300.8 nS) and the node capacitances
+   from the imaginary parts of its admittances at fn (7.26 and 6.93 pF)
+   gives Q 2.34, where the drawn section loaded by the next one gives
+   2.91 (computed from the block run's admittances, not simulated as a
+   model).
+
+Cause
+   Each amplifier's output current lags its input by 0.8 to 1.9 degrees
+   at the section's fn (mirror and equaliser nodes). A section's damping
+   is tau1 less tau2 (r - 1), two terms of nearly equal size, so a lag of
+   one degree moves Q by about a fifth.
+
+Fix
+   Each transconductor of the model carries a first-order lag, read from
+   the phase of its transadmittance at the section's fn in the block run.
+
+Model Q a few percent low in every section but the last
+-------------------------------------------------------
+
+Symptom
+   With the lags, and with the next section on vout during the block run
+   so that its load went into the output capacitance, the model cascade's
+   Q was 2.81 against 2.91 in section 1 at tt, and 3% low in sections 1 to
+   7, while section 8 agreed (2.55 against 2.57). Tap 1's peak was 0.25 dB
+   low.
+
+Cause
+   The next section's input gate couples to its own v1 (about 26 fF),
+   which moves with a phase of its own, so the load on vout has a negative
+   real part (about -1.8 nS against a2's 127 nS at 3.9 kHz). A capacitance
+   cannot carry it, and section 8 has no next section.
+
+Fix
+   Each model section carries its own input capacitances to ground, v1 and
+   vout, read from the input current in the block run, and the block run
+   no longer loads vout with the next section. Every tap's peak then
+   agreed within 0.05 dB and every section's Q within 0.7% at tt, ss_cold
+   and ff_hot (model bench, extracted section).

@@ -49,12 +49,13 @@ and then run `signoff run` on every configuration in signoff/:
 
 `.ci/run` installs what these need and calls `make check`. One bench at one
 corner while designing: `make sim BENCH=ac CORNER=tt`. `make layout` draws
-the section into build/layout/, and `make crossings` runs each block's
-shortest bench at the crossings of the ranges (outside CI).
+the section into build/layout/, `make model` compiles the section model into
+build/models/, and `make crossings` runs each block's shortest bench at the
+crossings of the ranges (outside CI).
 
 The project needs `signoff`, the sign-off command installed on its machines,
-together with ngspice, Magic and netgen, and the sky130A kit under
-`$PDK_ROOT`. signoff judges every locked row of the specification at the
+together with ngspice, Magic, netgen and OpenVAF, the sky130A kit under
+`$PDK_ROOT`, and Python 3 with numpy, scipy and matplotlib. signoff judges every locked row of the specification at the
 typical, slow and fast corners, with 40 fixed-seed mismatch samples where
 matching matters. The last line of its output is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
@@ -207,6 +208,63 @@ These runs were made outside CI. Each names its run and netlist.
   is under 3 pA at ff_hot.
   Line end 8's compensation was later returned to vdd for supply rejection
   (see doc/failures.rst), which left the block's current unchanged.
+
+## Model
+
+models/hohtap_section.va is a Verilog-A model of one section, compiled by
+OpenVAF. Its state is the two node voltages v1 and vout and one lag state
+for each amplifier:
+
+    lag1 dy1/dt + y1 = tanh((vin - v1) / vl1)
+    lag2 dy2/dt + y2 = tanh((v1 - vout) / vl2)
+    lagq dyq/dt + yq = tanh((v1 - vout) / vlq)
+    c1 dv1/dt   = i1 y1 + iq yq - go1 (v1 - vcm) + input coupling
+    c2 dvout/dt = i2 y2 - go2 (vout - vcm) + input coupling
+    iout        = tap_ratio i2 (1 + y2) / 2
+
+The input carries cin to ground, cin1 to v1 and cin2 to vout. The
+saturation currents set each amplifier's large-signal limit, the linear
+ranges (saturation current over the gm at balance) its small-signal gm, and
+the output conductances go1 and go2 the section's DC gain. The lags stand
+for the mirror and equaliser nodes, whose phase of one to two degrees at fn
+moves Q by several percent, because a section's damping is the difference of
+two nearly equal terms.
+
+No parameter is stored. The model bench (`python3 -m hohtap.model`, a
+command bench of the cascade's configuration) runs at the corner that
+signoff gives it:
+
+1. the transistor cascade, for its tap responses and for each section's
+   vtau, input, v1 and output levels at its operating point;
+2. block runs of the extracted section, eight at once, each at its own
+   cascade levels with v1 and vout held by sources: DC sweeps of vin and of
+   vout give the saturation currents (a tanh with a linear term fitted by
+   scipy), and three ac runs, one node driven at a time, give the
+   admittances from which the gms, the lags at each section's fn, the node
+   and input capacitances and the output conductances follow; the tap's
+   DC current gives tap_ratio;
+3. a cascade of eight model sections with those parameters, in ac.
+
+It prints model.gain_err_db, the magnitude of the difference between the
+last tap's peak gain in the model cascade and in the transistor cascade, the
+model cascade's fn1, fn8 and mean Q, and writes the parameters into
+parameters.csv in its run folder. The row model_agreement holds the first to
+1.5 dB, and the project's rows model_fn_first and model_fn_last hold the
+model's fn1 and fn8 to the specification's windows.
+
+| corner | tap 8 peak, transistors (dB) | tap 8 peak, model (dB) | difference (dB) |
+|---|---|---|---|
+| tt | 20.281 | 20.263 | 0.018 |
+| ss_cold | 19.628 | 19.613 | 0.014 |
+| ff_hot | 21.091 | 21.070 | 0.021 |
+
+These come from the model bench on a copy of the sign-off run's header and
+netlists (extracted sections, schematic bias block). In the same runs every
+tap's peak agreed within 0.05 dB, each section's fn within 1 Hz and its Q
+within 0.7%. The circuit fault tests/faults/line_end_unit_width.patch draws
+line end 8 at a unit tau device's width, which raises every saturation
+current the model takes by about two thirds and moves the model's fn1 to
+5697 Hz at ss_cold, so the row model_fn_first fails.
 
 ## Layout
 
