@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim loop-deck crossings layout layout-png model clean
+.PHONY: all signoff check test sim loop-deck crossings layout layout-png model datasheet clean
 
 all: signoff
 
@@ -57,6 +57,10 @@ build/models/hohtap_section.osdi: models/hohtap_section.va
 # the picture in doc/, from the drawn section
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py build/layout/hohtap_section.gds doc/section_layout.png
+
+# the generated parts of doc/datasheet.rst, from the sign-off runs of both configurations in build/signoff
+datasheet:
+	$(PYTHON) -m hohtap.datasheet
 
 clean:
 	rm -rf build spec
