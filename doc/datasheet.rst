@@ -206,8 +206,7 @@ The window of a wide-OTA follower at ss_cold and 1.62 V runs from 0.845 to
 1.490 V at section 1's current (Design records, VCM), and the input common
 mode is fixed at 1.14 V at every corner. The pairs are nfet_01v8_lvt of W/L 10,
 which keeps the floor of the window 40 mV lower than W/L 5, and the tail's
-native cascode costs about 0.1 V of it. The widest swing
-of v1 under the burst at ss_cold stays inside the window by 0.13 V (Design
+native cascode costs about 0.1 V of it. The widest swing of v1 under the burst at ss_cold stays inside the window by 0.13 V (Design
 records, Swing against the window).
 
 Offsets along the DC path
@@ -235,13 +234,13 @@ its window at the corners and fell along the cascade (Design failures, Q
 leaves its window at the corners with a PTAT VQ, and Q falls along the
 cascade). The first cut then needed a PTAT VQ of 4.2 mV within 0.2 mV, and
 with vq at vss section 1 came close to oscillation (Design review, Review of
-the first cut, finding 11). Q 2.8 is therefore set by the ratio of the bias devices, with vq tied to
-vss. A1's tail is two W7.07/L20 devices in parallel,
-A2's tail two W7.07/L10 in series and A3's stack two W7.88/L10 in series, all
-nfet_01v8_lvt in one model bin, each under the same native cascode on vtau.
-vq keeps the
-original's role as the source of A3's bias stack, so a small voltage on it
-trims Q, and VQ0 = -1.2 mV is the Q 3.5 setting.
+the first cut, finding 11). Q 2.8 is therefore set by the ratio of the bias
+devices, with vq tied to vss. A1's tail is two W7.07/L20 devices in
+parallel, A2's tail two W7.07/L10 in series and A3's stack two W7.88/L10 in
+series, all nfet_01v8_lvt in one model bin, each under the same native
+cascode on vtau. vq keeps the original's role as the source of A3's bias
+stack, so a small voltage on it trims Q, and VQ0 = -1.2 mV is the Q 3.5
+setting.
 
 Unequal time constants
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -281,8 +280,7 @@ Every tail and the Q stack sit under a native cascode on vtau, which holds each
 bias drain near 0.27 V whatever the pair's common mode. In the first cut the
 tail drains followed the common mode while the Q devices did not, and Q fell
 from 3.38 at section 1 to 2.38 at section 8 (Design review, Review of the
-first cut, finding 10). Every
-replica of the tau device in the bias block sits under the same cascode, so
+first cut, finding 10). Every replica of the tau device in the bias block sits under the same cascode, so
 the tap current follows ibias by nearly the same ratio at every corner (Design
 failures, Tap current against ibias moved with the corner).
 
@@ -290,8 +288,8 @@ Self-cascode mirrors
 ~~~~~~~~~~~~~~~~~~~~
 
 Each side of a wide OTA's pfet_01v8_lvt mirror is a self-cascode, a W5/L16
-device with a W5/L0.5 device on its drain side. The plain mirror's gain error of 0.7 to 3.2%,
-from the drain voltage difference between its sides, was the largest cause of
+device with a W5/L0.5 device on its drain side. The plain mirror's gain
+error of 0.7 to 3.2%, from the drain voltage difference between its sides, was the largest cause of
 the DC shift under a burst. L16 keeps the output conductance, and so the shift,
 low (Design failures, DC shift against the mirror length). W5 keeps the
 mirror's gate capacitance small, because its pole adds phase that raises Q
@@ -307,8 +305,7 @@ The original sets the two ends of its tilted line by two bias voltages
 (section II-C). hohtap takes one PTAT current from the host. Line end 8 carries
 a current set by ibias, and line end 1 runs at eight times its current density
 through a copy and the 1:8 mirror. Each end is held by a loop through its own
-line-end device.
-A plain subthreshold follower would have about 4 MOhm of output resistance
+line-end device. A plain subthreshold follower would have about 4 MOhm of output resistance
 against the line's megaohms, which cuts the 8:1 tilt to about 2.3:1 (Design
 review, finding 4). The line is seven res_high_po segments.
 
@@ -318,7 +315,8 @@ Host-compliant reference and start-up from vdd
 A host's reference gives no current while vdd is down and cannot rise to
 within 0.2 V of vdd, so the first cut's start-up diodes, which only an ideal
 source could feed, left the block off (Design review, Review of the first
-cut, finding 12, and Design failures, No start-up with a host's reference). A high-vt PMOS now feeds the
+cut, finding 12, and Design failures, No start-up with a host's reference).
+A high-vt PMOS now feeds the
 line-end loop from vdd while a small MIM holds its gate low during the supply
 ramp, and is turned off once the block runs. The ibias pin is the gate of a
 high-vt PMOS in the loop of line end 8, which keeps the pin inside the host's

@@ -51,7 +51,9 @@ and then run `signoff run` on every configuration in signoff/:
 corner while designing: `make sim BENCH=ac CORNER=tt`. `make layout` draws
 the section into build/layout/, `make model` compiles the section model into
 build/models/, and `make crossings` runs each block's shortest bench at the
-crossings of the ranges (outside CI).
+crossings of the ranges (outside CI). `make datasheet` writes the tables and
+curves of the datasheet, doc/datasheet.rst, from the last sign-off run in
+build/signoff/.
 
 The project needs `signoff`, the sign-off command installed on its machines,
 together with ngspice, Magic, netgen and OpenVAF, the sky130A kit under
