@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim loop-deck crossings layout layout-png model clean
+.PHONY: all signoff check test sim loop-deck crossings records layout layout-png model clean
 
 all: signoff
 
@@ -35,6 +35,27 @@ crossings: layout model
 			signoff sim crossings/hohtap_crossings.toml $$bench --corner $$corner || exit $$?; \
 		done; \
 	done
+
+# long records with the section model, outside ci, each run kept whether it passes or fails
+# doc/records.rst is then written from them
+RECORDS := records/hohtap_records.toml
+RECORD_RUNS := compression:tt compression:ss_cold compression:ff_hot envelopes:tt
+records: layout model
+	rm -rf build/records
+	@for run in $(RECORD_RUNS); do \
+		bench=$${run%%:*}; corner=$${run#*:}; out=build/records/$$bench/$$corner; \
+		folder=build/signoff/hohtap_records.sim.$$bench; \
+		rm -rf $$folder; mkdir -p $$out; start=$$(date +%s); \
+		echo "== signoff sim $(RECORDS) $$bench --corner $$corner"; \
+		signoff sim $(RECORDS) $$bench --corner $$corner > $$out/sim.log 2>&1; \
+		echo $$? > $$out/status; echo $$(( $$(date +%s) - start )) > $$out/seconds; \
+		tail -n 2 $$out/sim.log; \
+		for file in $$folder/spec/$$bench/$$corner/record.json $$folder/spec/$$bench/$$corner/command.log \
+				$$folder/spec/$$bench/$$corner/*.png; do \
+			if [ -f $$file ]; then cp $$file $$out/; fi; \
+		done; \
+	done
+	$(PYTHON) -m hohtap.records_doc build/records doc $(RECORD_RUNS)
 
 # the loop bench's broken copies of the bias block, after any change to it
 loop-deck:
