@@ -42,6 +42,8 @@ RECORDS := records/hohtap_records.toml
 RECORD_RUNS := compression:tt compression:ss_cold compression:ff_hot envelopes:tt
 records: layout model
 	rm -rf build/records
+	mkdir -p build/records
+	git describe --always --dirty > build/records/commit
 	@for run in $(RECORD_RUNS); do \
 		bench=$${run%%:*}; corner=$${run#*:}; out=build/records/$$bench/$$corner; \
 		folder=build/signoff/hohtap_records.sim.$$bench; \

@@ -1,7 +1,6 @@
 import json
 import math
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -157,8 +156,7 @@ def compression_section(runs):
     lines += table(["corner", "input (mVpp)", "gain, model (dB)", "gain, transistors (dB)", "difference (dB)",
                     "THD, model (%)", "THD, transistors (%)"], rows)
     lines += [
-        "The model has no common-mode window and no dc shift of the taps, so the levels above the spot "
-        "checks are the model's alone.",
+        "The model has no common-mode window, so the levels above the spot checks are the model's alone.",
         "",
     ]
     return lines
@@ -273,14 +271,15 @@ def write(folder, doc, commit, pairs):
     return [run for run in runs if run["status"] != 0 or run["reason"]]
 
 
-def current_commit():
+def run_commit(folder):
+    """The commit that make records ran on, as git describe --always --dirty gave it."""
     try:
-        found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True)
-    except (OSError, subprocess.CalledProcessError):
-        raise MeasureError("git cannot name the commit") from None
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
+        text = (Path(folder) / "commit").read_text().strip()
+    except OSError:
+        raise MeasureError(f"{folder}/commit is missing, so the runs cannot be named") from None
+    if not text or len(text.split()) != 1:
+        raise MeasureError(f"{folder}/commit holds {text!r}, not one commit")
+    return text.removesuffix("-dirty") + (" with uncommitted changes" if text.endswith("-dirty") else "")
 
 
 def main(argv=None):
@@ -289,7 +288,7 @@ def main(argv=None):
         print("usage: python3 -m hohtap.records_doc RUN_FOLDER DOC_FOLDER BENCH:CORNER...", file=sys.stderr)
         return 2
     try:
-        failed = write(argv[0], argv[1], current_commit(), parse_runs(argv[2:]))
+        failed = write(argv[0], argv[1], run_commit(argv[0]), parse_runs(argv[2:]))
     except MeasureError as error:
         print(f"records_doc: {error}", file=sys.stderr)
         return 1
