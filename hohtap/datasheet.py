@@ -210,8 +210,15 @@ class Run:
         self.command = command_of(self.folder, self.name)
 
     def rows(self):
-        """Every row of the run's report, of its values and of its configuration, in that order."""
-        names = [item["name"] for item in self.items if "/" not in item["name"]]
+        """Every row of the run's report, of its values and of its configuration, in that order.
+
+        A report item with neither a row in the configuration nor a value is
+        signoff's own check of the configuration (the corners of kind analog)
+        and is not a row.
+        """
+        valued = {value["row"] for value in self.values}
+        names = [item["name"] for item in self.items
+                 if "/" not in item["name"] and (item["name"] in self.specs or item["name"] in valued)]
         names += [value["row"] for value in self.values]
         names += list(self.specs)
         return list(dict.fromkeys(names))

@@ -51,7 +51,9 @@ and then run `signoff run` on every configuration in signoff/:
 corner while designing: `make sim BENCH=ac CORNER=tt`. `make layout` draws
 the section into build/layout/, `make model` compiles the section model into
 build/models/, and `make crossings` runs each block's shortest bench at the
-crossings of the ranges (outside CI). `make datasheet` writes the tables and
+crossings of the ranges (outside CI). `make records` runs the long records
+with the section model into doc/records.rst (outside CI, about ten minutes).
+`make datasheet` writes the tables and
 curves of the datasheet, doc/datasheet.rst, from the last sign-off run in
 build/signoff/.
 
@@ -70,9 +72,9 @@ The cascade's figures below come from one run of
 layout (wiring capacitance from Magic) and the bias block is its schematic
 with junction areas and estimated wire loads. signoff's own table calls these
 figures schematic, because the configuration is of kind models and the bias
-block is not drawn. The rows at the ends of the ibias tolerance come from
-`signoff sim signoff/hohtap.toml ac` at each corner on the same netlists. The
-corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
+block is not drawn. The model rows compare the cascade of eight Verilog-A
+section models with that transistor cascade (see Model). The run was made at
+commit f6b043a. The corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
 high) and ff_hot (70 C, 1.98 V, resistors and capacitors low).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
@@ -98,14 +100,18 @@ high) and ff_hot (70 C, 1.98 V, resistors and capacitors low).
 | phase margin, worst of three loops (deg) | at least 60 | 72.6 | 74.4 | 69.9 | met |
 | tap 8 DC shift from 1.62 to 1.98 V supply (mV) | at most 10 | 1.71 | 1.83 | 1.66 | met |
 | gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.037 | 0.018 | 0.054 | met |
-| model against transistors, tap 8 peak gain (dB) | at most 1.5 | | | | no model yet |
+| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.017 | 0.014 | 0.020 | met |
+| model cascade's fn1 (Hz) | 3000 to 5000 | 3906 | 3426 | 4493 | met |
+| model cascade's fn8 (Hz) | 300 to 700 | 511 | 450 | 584 | met |
 | stretch: mean Q at the Q 3.5 setting | 2.975 to 4.025 | 3.46 | 3.25 | 3.76 | met |
 | stretch: burst at the Q 3.5 setting (mVpp) | at most 1 | 0.63 | 0.40 | 0.94 | met |
 
 The noise row is missed after three recorded attempts (see the design
-records), and the Verilog-A model is not built yet. Both stand in
-signoff/pending. The drawn section alone passes its own configuration,
-signoff/hohtap_section.toml, with SIGNOFF PASS (see Layout).
+records) and stands in signoff/pending, so the run ends in SIGNOFF OPEN. Both
+planted circuit faults are caught. The drawn section alone passes its own
+configuration, signoff/hohtap_section.toml, with SIGNOFF PASS (see Layout).
+The datasheet, doc/datasheet.rst, holds the full table with each row's run
+and source.
 
 ## Interface
 
@@ -256,17 +262,29 @@ model's fn1 and fn8 to the specification's windows.
 
 | corner | tap 8 peak, transistors (dB) | tap 8 peak, model (dB) | difference (dB) |
 |---|---|---|---|
-| tt | 20.281 | 20.263 | 0.018 |
-| ss_cold | 19.628 | 19.613 | 0.014 |
-| ff_hot | 21.091 | 21.070 | 0.021 |
+| tt | 20.281 | 20.263 | 0.017 |
+| ss_cold | 19.622 | 19.608 | 0.014 |
+| ff_hot | 21.097 | 21.077 | 0.020 |
 
-These come from the model bench on a copy of the sign-off run's header and
-netlists (extracted sections, schematic bias block). In the same runs every
-tap's peak agreed within 0.05 dB, each section's fn within 1 Hz and its Q
-within 0.7%. The circuit fault tests/faults/line_end_unit_width.patch draws
+The figures come from the model bench in the sign-off run (extracted
+sections, schematic bias block). From the same runs' ac data
+(cascade_ac.data and model_ac.data in each run folder), every tap's peak
+agrees within 0.048 dB, each section's fn within 0.6 Hz and its Q within
+0.65%. The circuit fault tests/faults/line_end_unit_width.patch draws
 line end 8 at a unit tau device's width, which raises every saturation
 current the model takes by about two thirds and moves the model's fn1 to
 5697 Hz at ss_cold, so the row model_fn_first fails.
+
+The records too long for CI use this model: THD and compression against
+input level at every tap's peak, with the dynamic range against the
+transistors' noise, and every tap's envelope under a one-second chirp and a
+generated speech-like input. doc/records.rst holds them, each with its run,
+its corner and a spot check on the transistor cascade. Taps 3 to 8 reach
+1 dB of compression at 2.85 to 4.21 mVpp of input, because the narrow feedback
+amplifier limits first and its loss of gain lowers Q, which gives dynamic
+ranges of 24.8 to 40.4 dB over taps and corners. The model reads tap 1's gain
+within 0.1 dB of the transistors and its THD at 60 mVpp 0.19 to 0.24 points
+low.
 
 ## Layout
 
