@@ -6,6 +6,7 @@ import numpy as np
 from .fit import SEARCH_SPAN, find_fn
 from .linear import SECTIONS, nominal_fn
 from .spice import MeasureError, deck_includes, environment, number, require, run_analysis, run_transient
+from .spice import pwl_lines as spice_pwl_lines
 
 AMPLITUDE = 0.15
 RAMP_CYCLES = 3
@@ -99,12 +100,7 @@ def pwl_lines(f):
     time = np.arange(samples + 1) / (SAMPLES_PER_CYCLE * f)
     value = burst(time, f)
     value[-1] = 0.0
-    pairs = [f"{number(t)} {value:.6e}" for t, value in zip(time, value)]
-    lines = ["vburst vburst 0 pwl("]
-    for i in range(0, len(pairs), 8):
-        lines.append("+ " + " ".join(pairs[i:i + 8]))
-    lines.append("+ )")
-    return lines
+    return spice_pwl_lines("vburst", "vburst", time, value, digits=6)
 
 
 def run_burst(folder, includes, f):

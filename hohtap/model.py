@@ -8,7 +8,7 @@ from scipy import optimize
 from .fit import fit_cascade
 from .linear import SECTIONS
 from .spice import (MeasureError, deck_includes, environment, number, print_figures, read_wrdata, require,
-                    run_control)
+                    run_analysis, run_control)
 
 OSDI = Path("build/models/hohtap_section.osdi")
 SWEEP = 0.3
@@ -255,10 +255,9 @@ def model_lines(params, osdi):
 def run_model_cascade(folder, header, params, osdi, vcm):
     lines, pre = model_lines(params, osdi)
     lines = [f'.include "{header}"', *lines, f"vsig vsig 0 dc {number(vcm)} ac 1", f"rsig vsig vin {SOURCE_OHMS}"]
-    taps = [f"v(vtap{k})" for k in sections()]
-    control = [AC_SWEEP, "wrdata model_ac.data v(vin) " + " ".join(taps)]
-    run_control(folder, "model", "hohtap model bench: the model cascade", lines, pre + control, ["model_ac.data"])
-    freq, ac = read_wrdata(Path(folder) / "model_ac.data", "frequency", complex_values=True)
+    vectors = ["v(vin)", *[f"v(vtap{k})" for k in sections()]]
+    freq, ac = run_analysis(folder, "model_ac", "hohtap model bench: the model cascade", lines, AC_SWEEP, vectors,
+                            "frequency", complex_values=True, pre=pre)
     vin, *responses = require(ac, ["vin", *[f"vtap{k}" for k in sections()]], "model_ac.data")
     return freq, np.array(responses) / vin
 

@@ -9,7 +9,7 @@ from scipy import signal
 
 from .linear import SECTIONS
 from .model import OSDI, SOURCE_OHMS, extract, model_lines, run_model_cascade
-from .spice import (MeasureError, deck_includes, environment, number, read_wrdata, require, run_control,
+from .spice import (MeasureError, deck_includes, environment, number, pwl_lines, require, run_control,
                     run_transient)
 from .thd import thd
 
@@ -128,13 +128,6 @@ def speech_like(amplitude, rate=RATE, duration=DURATION, seed=SPEECH_SEED):
         inside = gate > 0.5
         voice += gate * part * level / np.sqrt(np.mean(part[inside] ** 2))
     return time, amplitude * voice / np.abs(voice).max()
-
-
-def pwl_lines(name, node, time, values):
-    pairs = [f"{number(moment)} {value:.7e}" for moment, value in zip(time, values)]
-    lines = [f"{name} {node} 0 pwl("]
-    lines += ["+ " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
-    return lines + ["+ )"]
 
 
 # measurements
@@ -270,13 +263,7 @@ def model_transient(folder, name, title, header, params, sources, vectors, step,
     """A transient of the model cascade on the given input sources, sampled every step."""
     lines, pre = model_lines(params, OSDI.resolve())
     lines = [f'.include "{header}"', ".options interp", *lines, *sources, f"rsig vsig vin {SOURCE_OHMS}"]
-    control = [*pre, "save " + " ".join(vectors), f"tran {number(step)} {number(stop)} 0 {number(step)}",
-               f"wrdata {name}.data " + " ".join(vectors)]
-    run_control(folder, name, title, lines, control, [f"{name}.data"])
-    time, found = read_wrdata(Path(folder) / f"{name}.data", "time", complex_values=False)
-    if time[-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"{name}.data stops at {time[-1]:.6g} s, before {stop:.6g} s")
-    return time, found
+    return run_transient(folder, name, title, lines, vectors, step, stop, pre=pre)
 
 
 def sine(vcm, vpp, f):

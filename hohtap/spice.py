@@ -165,20 +165,31 @@ def run_control(folder, name, title, lines, control, outputs):
     run_ngspice(deck, Path(folder) / f"{name}.log", outputs=outputs)
 
 
-def run_analysis(folder, name, title, lines, analysis, vectors, scale, complex_values):
-    """Run one analysis of the given source lines, write the vectors with wrdata, and read them back."""
-    control = ["save " + " ".join(vectors), analysis, f"wrdata {name}.data " + " ".join(vectors)]
+def run_analysis(folder, name, title, lines, analysis, vectors, scale, complex_values, pre=()):
+    """Run one analysis of the given source lines, write the vectors with wrdata, and read them back.
+
+    pre holds control lines that must come before the analysis, such as pre_osdi.
+    """
+    control = [*pre, "save " + " ".join(vectors), analysis, f"wrdata {name}.data " + " ".join(vectors)]
     run_control(folder, name, title, lines, control, [f"{name}.data"])
     return read_wrdata(Path(folder) / f"{name}.data", scale, complex_values=complex_values)
 
 
-def run_transient(folder, name, title, lines, vectors, step, stop):
+def run_transient(folder, name, title, lines, vectors, step, stop, pre=()):
     """Run a transient of the given source lines and return time and the vectors, keyed as read_wrdata keys them."""
     analysis = f"tran {number(step)} {number(stop)} 0 {number(step)}"
-    time, found = run_analysis(folder, name, title, lines, analysis, vectors, "time", complex_values=False)
+    time, found = run_analysis(folder, name, title, lines, analysis, vectors, "time", complex_values=False, pre=pre)
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{name}.data stops at {time[-1]:.6g} s, before {stop:.6g} s")
     return time, found
+
+
+def pwl_lines(name, node, time, values, digits=7):
+    """A PWL voltage source from node to ground, eight points to a continuation line."""
+    pairs = [f"{number(moment)} {value:.{digits}e}" for moment, value in zip(time, values)]
+    lines = [f"{name} {node} 0 pwl("]
+    lines += ["+ " + " ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8)]
+    return lines + ["+ )"]
 
 
 # bench environment and decks
