@@ -4,8 +4,7 @@ hohtap ac: tap responses for the section fit
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param vq0={vq28}
-.param vq_err=0
+.param qhigh=0
 .param vdd0={vdd}
 
 vsig vsig 0 dc {vcm} ac 1

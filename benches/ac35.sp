@@ -4,8 +4,7 @@ hohtap ac35: tap responses at the q 3.5 setting
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param vq0={vq35}
-.param vq_err=0
+.param qhigh=1
 .param vdd0={vdd}
 
 vsig vsig 0 dc {vcm} ac 1

@@ -1,16 +1,16 @@
-* hohtap interface: supply, reference, q source, input drive and tap loads
-* each bench defines vsig (the source behind the 10 kOhm), vq0, vq_err (the host's
-* error on vq, zero unless a row sets it) and vdd0 (the supply at t = 0); ramp, the supply's
-* rise time, is 100 us unless a row sets it
+* hohtap interface: supply, reference, q mode, input drive and tap loads
+* each bench defines vsig (the source behind the 10 kOhm, against vss), qhigh (0 for q 2.8,
+* 1 for q 3.5) and vdd0 (the supply at t = 0); ramp, the supply's rise time, is 100 us, and the
+* host's ground sits on hohtap's vss, unless a row sets them
 
 * interface settings, one value for every corner and sample
 .param vcm=1.14
-.param vq28=0
-.param vq35=-1.2m
 .param iref0=5n
 .param iref_err=0
 
 .param ramp=100u
+.param ground_dc=0
+.param ground_ripple=0
 
 * supply and ground, ramped from vdd0 over ramp in a transient
 vsupply vdd 0 dc {vdd} pwl(0 {vdd0} {ramp} {vdd})
@@ -20,14 +20,19 @@ vground vss 0 0
 * a host's source gives nothing while vdd is down and none once the pin comes within 0.2 v of vdd
 bref vdd ibias i = {iref0} * (1 + {iref_err}) * (temper + 273.15) / 300.15 * (1 - exp(-max(v(vdd, ibias) - 0.2, 0) / 25m))
 
-* ptat q-source voltage from the host, through its 100 ohm
-bvq vqhost 0 v = {vq0} * (temper + 273.15) / 300.15 + {vq_err}
-rvq vqhost vq 100
+* the host's ground against hohtap's vss, a dc offset and a 1 mhz ripple
+* it returns the input source and the q mode level; the host's reference current comes from vdd
+vhost host 0 dc {ground_dc} sin(0 {ground_ripple / 2} 1meg)
+vreturn source vsig dc {ground_dc} sin(0 {ground_ripple / 2} 1meg)
+
+* q mode, a cmos level from the host's own 1.8 v logic through its 1 kohm driver
+bqmode qdrive host v = {qhigh} * v(vdd)
+rqmode qdrive qmode 1k
 
 * input through the source's 10 kOhm
-rsig vsig vin 10k
+rsig source vin 10k
 
-xdut vin vq ibias vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 vtap8
+xdut vin qmode ibias vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 vtap8
 + iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8 vdd vss hohtap_cascade
 
 * tap probes

@@ -4,8 +4,7 @@ hohtap func: selectivity of the tap currents at 1.41 kHz
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param vq0={vq28}
-.param vq_err=0
+.param qhigh=0
 .param vdd0={vdd}
 .param ftone=1.41k
 

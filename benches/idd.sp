@@ -4,8 +4,7 @@ hohtap idd: idle supply current after power-up
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param vq0={vq28}
-.param vq_err=0
+.param qhigh=0
 .param vdd0=0
 
 vsig vsig 0 dc {vcm}

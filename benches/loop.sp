@@ -4,26 +4,34 @@ hohtap loop: phase margin of the negative-feedback loops
 
 * wide ota as a unity follower at the tap 1 bias, with a1's tail
 .param fol_vcm=1.14
-.param fol_itau=23.8n
+.param fol_itau=6.37n
 
 vfol_supply fol_vdd 0 {vdd}
 vfol_in fol_inp 0 {fol_vcm}
 ifol_bias fol_vdd fol_vtau {fol_itau}
 xfol_replica_cascode fol_vtau fol_vtau fol_replica 0 sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfol_replica fol_replica fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xfol_replica fol_replica fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 
 xfol_ota fol_inp fol_inn fol_out fol_mir fol_drainp fol_drainn fol_tail fol_vdd 0 hohtap_ota_wide
 xfol_cascode fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfol_taila fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72
-xfol_tailb fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72
-xfol_cap fol_out 0 sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+xfol_tail1 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_tail2 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_tail3 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_tail4 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_tail5 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_tail6 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_cap fol_out 0 sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5
 
 * next section input as the load
 xfol_next fol_out fol_next_out fol_next_out fol_next_mir fol_next_drainp fol_next_drainn fol_next_tail fol_vdd 0 hohtap_ota_wide
 xfol_next_cascode fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xfol_next_taila fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72
-xfol_next_tailb fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72
-xfol_next_cap fol_next_out 0 sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+xfol_next_tail1 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_next_tail2 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_next_tail3 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_next_tail4 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_next_tail5 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_next_tail6 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xfol_next_cap fol_next_out 0 sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5
 
 * series injection into the gate side, dc path closed through the source
 vfol_inject fol_inn fol_out dc 0 ac 1

@@ -10,8 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "hohtap_bias.spice"
 OUT = ROOT / "benches" / "loop_lineend.spi"
 TAPS = 8
-LOADS_PER_TAP = 4
-UNIT = "sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58"
+GROUP = "sky130_fd_pr__nfet_01v8_lvt w=87.1 l=20 ad=25.3 as=25.3 pd=174.8 ps=174.8"
+CASCODE = "sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58"
+CASCODES = 3
 
 
 def broken_copy(cell, name, devices, old_gate, new_gate, extra_ports):
@@ -44,9 +45,11 @@ def fixture(prefix, subckt, extra):
              f" * (1 - exp(-max(v({vdd}, {ibias}) - 0.2, 0) / 25m))",
              f"v{prefix}_supply {prefix}_vdd 0 {{vdd}}",
              f"x{prefix} {prefix}_ibias {taps} {prefix}_vdd 0 {extra} {subckt}"]
+    # each tap carries one section's bias group: its devices as one gate area, and its three cascodes
     for k in range(1, TAPS + 1):
-        for j in "abcd"[:LOADS_PER_TAP]:
-            lines.append(f"x{prefix}_load{k}{j} {prefix}_drain {prefix}_vtau{k} 0 0 {UNIT}")
+        lines.append(f"x{prefix}_load{k} {prefix}_group{k} {prefix}_vtau{k} 0 0 {GROUP}")
+        for j in range(1, CASCODES + 1):
+            lines.append(f"x{prefix}_cascode{k}_{j} {prefix}_drain {prefix}_vtau{k} {prefix}_group{k} 0 {CASCODE}")
     lines.append(f"v{prefix}_drain {prefix}_drain 0 0.5")
     return lines
 
@@ -60,13 +63,13 @@ def main(argv=None):
     deck.append(broken_copy(cell, "hohtap_bias_le1", ["xfollow1"], "sense1", "gate1", ["sense1", "gate1"]))
     deck.append("")
     deck.append("* hohtap_bias with the loop of line end 8 broken between vtau8 and the gates that copy it")
-    deck.append(broken_copy(cell, "hohtap_bias_le8", ["xend8", "xend8_cascode", "xcopya", "xcopyb", "xcopy_cascode"], "vtau8", "gate8",
+    deck.append(broken_copy(cell, "hohtap_bias_le8", [*(f"xend8_{k}" for k in range(1, 7)), "xend8_cascode", "xcopy", "xcopy_cascode"], "vtau8", "gate8",
                             ["gate8"]))
     deck.append("")
-    deck.append("* line end 1, each tap loaded with four tau units")
+    deck.append("* line end 1, each tap loaded with one section's bias group")
     deck += fixture("le1", "hohtap_bias_le1", "le1_drive le1_gate")
     deck += ["vle1_inject le1_gate le1_drive dc 0 ac 1", "ile1_inject 0 le1_gate dc 0 ac 0", ""]
-    deck.append("* line end 8, each tap loaded with four tau units")
+    deck.append("* line end 8, each tap loaded with one section's bias group")
     deck += fixture("le8", "hohtap_bias_le8", "le8_gate")
     deck += ["vle8_inject le8_gate le8_vtau8 dc 0 ac 1", "ile8_inject 0 le8_gate dc 0 ac 0"]
     out.write_text("\n".join(deck) + "\n")

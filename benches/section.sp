@@ -14,15 +14,15 @@ btau vdd vtau i = {itau1} * (temper + 273.15) / 300.15 * pow(8, -({section} - 1)
 xcascode vtau vtau unit vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xunit unit vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* vq0 is zero for q 2.8, through the host's 100 ohm
-rvq vq vss 100
+* q mode low, from the host's 1 kohm driver
+rqmode qmode vss 1k
 
 * input through the source's 10 kohm
 vsig vsig 0 dc {vcm} ac 1
 rsig vsig vin 10k
 
-xdut vin vout iout vtau vq vdd vss hohtap_section
-xnext vout vnext inext vtau vq vdd vss hohtap_section
+xdut vin vout iout vtau qmode vdd vss hohtap_section
+xnext vout vnext inext vtau qmode vdd vss hohtap_section
 
 * tap loads
 xload iout iout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,8 +4,7 @@ hohtap supply: tap 8 dc level at both supply ends, and supply ripple at tap 8
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param vq0={vq28}
-.param vq_err=0
+.param qhigh=0
 .param vdd0={vdd}
 
 vsig vsig 0 dc {vcm} ac 0

@@ -4,8 +4,13 @@
 * vtau, so its drain follows a section tail's drain over the corners
 
 * line end 8, fed by ibias
-* xend8 alone sets every tap current against ibias (i_tau8 = ibias x 8 um / w, i_tau1 = 8 i_tau8)
-xend8 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=13.25 l=16 ad=3.84 as=3.84 pd=27.08 ps=27.08 $ unit tau device at the tap-8 density, w >= 7 keeps it in the unit's model bin
+* xend8 alone sets every tap current against ibias: a section unit (7.1/20) carries ibias / 6.29 at vtau8
+xend8_1 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46 $ six at 1.05 units carry ibias at the tap-8 density
+xend8_2 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46
+xend8_3 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46
+xend8_4 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46
+xend8_5 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46
+xend8_6 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46
 xend8_cascode ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the section's tail cascode
 xinvert8 sink ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high-vt so ibias sits 0.8 to 0.9 v under vdd, inside the host's compliance
 xsinkdiode sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit inside the loop, small so its pole sits far above the crossover
@@ -22,9 +27,8 @@ xcomp8 ibias comp8 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf, dominant pole
 xzero8 comp8 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=16 ad=1.65 as=1.65 pd=11.98 ps=11.98 $ 1.4 mirror units at vds = 0, about 17 mohm, zero near 3 khz
 
 * copy of line end 8
-xcopya copya vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ two in series as one 7/40 device, the geometry of line end 1
-xcopyb copyb vtau8 copya vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as xcopya
-xcopy_cascode mirror vtau8 copyb vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the section's tail cascode
+xcopy copy vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ one section unit, the geometry of line end 1
+xcopy_cascode mirror vtau8 copy vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the section's tail cascode
 
 * mirror 1 to 8
 * each side is a self-cascode, so the long devices of both sides sit at the same vds at every corner
@@ -48,11 +52,8 @@ xmirror7c sense1 mirror mirror_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 a
 xmirror8c sense1 mirror mirror_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1c
 
 * line end 1
-* a single device in the unit's bin would carry at least 16.7 na at the tap-1 density; two in series
-* carry 9 na, and their ratio to the unit moves by about 1% over the corners against 3% for four
-xend1a end1a vtau1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ two in series as one 7/40 device, smallest w in the unit's model bin
-xend1b end1b vtau1 end1a vss sky130_fd_pr__nfet_01v8_lvt w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ as xend1a
-xend1_cascode sense1 vtau1 end1b vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the section's tail cascode
+xend1 end1 vtau1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ one section unit, 6.4 na at the tap-1 density
+xend1_cascode sense1 vtau1 end1 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the section's tail cascode
 xfollow1 vdd sense1 vtau1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and not native, so sense1 sits a vgs over vtau1 and xend1_cascode stays saturated at ff_hot
 xcomp1 sense1 comp1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, dominant pole
 xzero1 comp1 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pseudo-resistor at vds = 0, 9 mohm tracking i_tau8 / u_t
@@ -78,8 +79,8 @@ xline7 vtau7 vtau8 vss sky130_fd_pr__res_high_po w=0.35 l=1840 $ as xline1
 cwsense1 sense1 vss 10f $ wire load estimate
 cwdrain8 drain8 vss 2f $ wire load estimate
 cwsink sink vss 5f $ wire load estimate
-cwcopyb copyb vss 2f $ wire load estimate
-cwend1b end1b vss 2f $ wire load estimate
+cwcopy copy vss 2f $ wire load estimate
+cwend1 end1 vss 2f $ wire load estimate
 cwmirror mirror vss 20f $ wire load estimate, gates of twenty devices
 cwmirror_x mirror_x vss 2f $ wire load estimate
 cwmirror_y mirror_y vss 10f $ wire load estimate

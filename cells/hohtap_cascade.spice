@@ -1,20 +1,20 @@
 * hohtap cascade: bias and eight sections
-.subckt hohtap_cascade vin vq ibias vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 vtap8
+.subckt hohtap_cascade vin qmode ibias vtap1 vtap2 vtap3 vtap4 vtap5 vtap6 vtap7 vtap8
 + iout1 iout2 iout3 iout4 iout5 iout6 iout7 iout8 vdd vss
 
 * bias and tilt line
 xbias ibias vtau1 vtau2 vtau3 vtau4 vtau5 vtau6 vtau7 vtau8 vdd vss hohtap_bias
 
 * sections, 4 kHz down to 500 Hz
-xs1 vin vtap1 iout1 vtau1 vq vdd vss hohtap_section
-xs2 vtap1 vtap2 iout2 vtau2 vq vdd vss hohtap_section
-xs3 vtap2 vtap3 iout3 vtau3 vq vdd vss hohtap_section
-xs4 vtap3 vtap4 iout4 vtau4 vq vdd vss hohtap_section
-xs5 vtap4 vtap5 iout5 vtau5 vq vdd vss hohtap_section
-xs6 vtap5 vtap6 iout6 vtau6 vq vdd vss hohtap_section
-xs7 vtap6 vtap7 iout7 vtau7 vq vdd vss hohtap_section
-xs8 vtap7 vtap8 iout8 vtau8 vq vdd vss hohtap_section
+xs1 vin vtap1 iout1 vtau1 qmode vdd vss hohtap_section
+xs2 vtap1 vtap2 iout2 vtau2 qmode vdd vss hohtap_section
+xs3 vtap2 vtap3 iout3 vtau3 qmode vdd vss hohtap_section
+xs4 vtap3 vtap4 iout4 vtau4 qmode vdd vss hohtap_section
+xs5 vtap4 vtap5 iout5 vtau5 qmode vdd vss hohtap_section
+xs6 vtap5 vtap6 iout6 vtau6 qmode vdd vss hohtap_section
+xs7 vtap6 vtap7 iout7 vtau7 qmode vdd vss hohtap_section
+xs8 vtap7 vtap8 iout8 vtau8 qmode vdd vss hohtap_section
 
-* wire load estimate: vq runs the length of the cascade in metal
-cwq vq vss 50f
+* wire load estimate: qmode runs the length of the cascade in metal
+cwq qmode vss 50f
 .ends hohtap_cascade

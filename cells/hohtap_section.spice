@@ -1,5 +1,5 @@
 * second-order section: a1 and a3 on one mirror, a2, two mim capacitors, tap copy
-.subckt hohtap_section vin vout iout vtau vq vdd vss
+.subckt hohtap_section vin vout iout vtau qmode vdd vss
 
 * amplifiers
 xa1 vin v1 v1 m1 d1p d1n tail1 vdd vss hohtap_ota_wide
@@ -7,25 +7,40 @@ xa3 v1 vout d1p d1n tailq vss hohtap_ota_narrow
 xa2 v1 vout vout m2 d2p d2n tail2 vdd vss hohtap_ota_wide
 
 * bias group
-* every bias device is nfet_01v8_lvt at w >= 7 and l 10 to 20 (one model bin), each under the same
-* native cascode, so the ratio of the q current to the tau currents is set by geometry alone
-* tau2 = 2 tau1 needs gq/g1 = 1.25 for q 2.8, against 1.64 with equal time constants, which lowers the noise
-xtau1a bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ a1 tail, two units at sqrt(2) times the unit density
-xtau1b bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=20 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ as xtau1a
-xtau2a bias2 vtau stack2 vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=10 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ a2 tail, two in series for half of a1
-xtau2b stack2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.07 l=10 ad=2.05 as=2.05 pd=14.72 ps=14.72 $ as xtau2a
-xqa biasq vtau stackq vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36 $ q current 0.56 of a1, sets q 2.8 with vq at vss
-xqb stackq vtau vq vss sky130_fd_pr__nfet_01v8_lvt w=7.88 l=10 ad=2.29 as=2.29 pd=16.36 ps=16.36 $ as xqa, source on vq for the trim
+* every device is one unstacked nfet_01v8_lvt at l 20 and w near 7.1, one model bin, each with its
+* source on the section's own vss, so the ratio of the q current to the tau currents is geometry alone;
+* equal widths matter too, because the kit's corner shift of vth falls with w
+* tau2 = 3 tau1 needs gq/g1 = 1.13 for q 2.8
+xtau1_1 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ a1 tail, six units for q sigma
+xtau1_2 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xtau1_3 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xtau1_4 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xtau1_5 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xtau1_6 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xtau2_1 bias2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ a2 tail, a third of a1
+xtau2_2 bias2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xqc_1 biasq vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ q current in both modes
+xqc_2 biasq vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xqa biasq vtau sourcea vss sky130_fd_pr__nfet_01v8_lvt w=7.43 l=20 ad=2.15 as=2.15 pd=15.44 ps=15.44 $ with xqc, q 2.8
+xqb biasq vtau sourceb vss sky130_fd_pr__nfet_01v8_lvt w=8.1 l=20 ad=2.35 as=2.35 pd=16.78 ps=16.78 $ with xqc, q 3.5 from 4% more q current than xqa
+
+* q mode
+* qmode low selects xqa and high selects xqb; a pair of same-bin devices differing by 4% sets the step,
+* because a switched device of 4% of the q current would fall below the bin's w of 7
+xswitcha sourcea qmoden vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, microvolts at 20 na
+xswitchb sourceb qmode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xswitcha
+xinvertp qmoden qmode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvertn qmoden qmode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascodes
-* a native on vtau holds each bias drain near 0.27 v whatever the pair's common mode
+* a native on vtau holds each bias drain near 0.25 v whatever the pair's common mode
 xcas1 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcas2 tail2 vtau bias2 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcasq tailq vtau biasq vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* 6.6 pf each, and about 0.35 pf more from the wiring in the extraction
-xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=57.6 l=57.6
-xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=57.6 l=57.6
+* 6.05 pf each, and about 0.35 pf more from the wiring in the extraction
+xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
+xc2 vout vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55
 
 xtap m2 iout vdd hohtap_tap
 

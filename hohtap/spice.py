@@ -224,12 +224,15 @@ def deck_includes(header, netlist, root=".", q35=False):
         lines.append(f'.include "{file}"')
 
     # a row's 'at' reaches a command bench only through its environment
-    error = os.environ.get("SIGNOFF_VQ_ERR", "0")
-    try:
-        error = float(error)
-    except ValueError:
-        raise MeasureError(f"SIGNOFF_VQ_ERR {error!r} is not a number") from None
-    lines += [".param vq0={vq35}" if q35 else ".param vq0={vq28}", ".param vdd0={vdd}", f".param vq_err={number(error)}"]
+    settings = {}
+    for name in ("ground_dc", "ground_ripple"):
+        text = os.environ.get(f"SIGNOFF_{name.upper()}", "0")
+        try:
+            settings[name] = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_{name.upper()} {text!r} is not a number") from None
+    lines += [f".param qhigh={1 if q35 else 0}", ".param vdd0={vdd}"]
+    lines += [f".param {name}={number(value)}" for name, value in settings.items()]
     return lines
 
 
