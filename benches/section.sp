@@ -1,30 +1,34 @@
-hohtap section: one drawn section at the bias of cascade section {section}, loaded by the next one
+hohtap section: one drawn section at the tau current of a cascade position that it serves, driven by a section and loaded by the next
 
 .include ../cells/hohtap_section.spice
 
-.param section=1
+* served 1 and 2 are the first and last positions, which the configuration's own include gives
+.param served=1
+.param position={served == 1 ? first_position : last_position}
+.csparam position={position}
 .param vcm=1.14
-.param itau1=23.8n
+.param itau1=6.37n
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* bias as at a line end: a ptat current into a unit tau device under a native cascode on vtau
-btau vdd vtau i = {itau1} * (temper + 273.15) / 300.15 * pow(8, -({section} - 1) / 7)
+* bias as at a line end: a ptat current into one tau unit under the section's native cascode
+btau vdd vtau i = {itau1} * (temper + 273.15) / 300.15 * pow(8, -({position} - 1) / 7)
 xcascode vtau vtau unit vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xunit unit vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xunit unit vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 
 * q mode low, from the host's 1 kohm driver
 rqmode qmode vss 1k
 
-* input through the source's 10 kohm
+* the input through the source's 10 kohm into a section at the same bias, whose output drives the section
 vsig vsig 0 dc {vcm} ac 1
-rsig vsig vin 10k
-
+rsig vsig vsource 10k
+xsource vsource vin isource vtau qmode vdd vss hohtap_section
 xdut vin vout iout vtau qmode vdd vss hohtap_section
 xnext vout vnext inext vtau qmode vdd vss hohtap_section
 
 * tap loads
+xloadsource isource isource vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xload iout iout vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xloadnext inext inext vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -32,9 +36,10 @@ xloadnext inext inext vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd
 set num_threads=1
 save v(vin) v(vout)
 ac dec 100 50 20k
+let cascade_position = 0 * frequency + position
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata section.data v(vin) v(vout)
+wrdata section.data v(vin) v(vout) cascade_position
 .endc
 .end

@@ -155,9 +155,10 @@ Layout and area
    build/layout/hohtap_section.gds as written by ``make layout``.
 
 The section is drawn by a Magic script from the kit's device generators. The
-two MIM capacitors set its footprint and face each other across a 4.5 um gap,
-and the devices stand in three rows under them (mirrors, amplifiers, bias
-group). The bias group shares one centroid, with a dummy at each end, as the
+two MIM capacitors set its width and face each other across a 4.5 um gap,
+and the devices stand in five rows (mirrors, amplifiers and three bias rows),
+four of them under the capacitors. The bias group shares one centroid, in
+three rows of four with a dummy at each row end, as the
 pseudoquad of Improved Implementation of the Silicon Cochlea (section IV-C)
 does for its bias transistors.
 
@@ -169,10 +170,10 @@ does for its bias transistors.
      - Area
      - Basis
    * - section
-     - 123.4 um x 58.0 um, 7158 um2
+     - 118.2 um x 69.2 um, 8182 um2
      - drawn, the bounding box of the GDS
    * - eight sections
-     - 57264 um2
+     - 65456 um2
      - eight times the drawn section, without the wiring between them
    * - bias block
      - not drawn
@@ -180,7 +181,7 @@ does for its bias transistors.
        MIM capacitors 2600 um2. Their sum, 7108 um2, is a lower estimate,
        because it leaves out 38 transistors and the wiring.
    * - cascade
-     - about 0.064 mm2
+     - about 0.073 mm2
      - estimate, the two lines above
 
 Changes from the original design

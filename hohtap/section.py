@@ -1,25 +1,38 @@
 import os
 import sys
 
-from .burst import parse_section
+import numpy as np
+
 from .fit import fit_section, search_band
+from .linear import SECTIONS
 from .spice import MeasureError, print_figures, read_wrdata, require
 
 
-def measure(path, section):
+def cascade_position(path, values):
+    """The cascade position that the deck biased its section at, from the constant column it writes."""
+    if np.any(values.imag != 0) or np.any(values.real != values.real[0]):
+        raise MeasureError(f"{path}: cascade_position is not one constant")
+    value = float(values.real[0])
+    if not value.is_integer() or not 1 <= value <= SECTIONS:
+        raise MeasureError(f"{path}: cascade_position {value:g} is not a position from 1 to {SECTIONS}")
+    return int(value)
+
+
+def measure(path):
     freq, vectors = read_wrdata(path, "frequency", complex_values=True)
-    vin, vout = require(vectors, ["vin", "vout"], path)
+    vin, vout, positions = require(vectors, ["vin", "vout", "cascade_position"], path)
+    position = cascade_position(path, positions)
     if (vin == 0).any() or (vout == 0).any():
         raise MeasureError(f"{path}: the input or the output is exactly zero")
-    band = search_band(freq, section)
+    band = search_band(freq, position)
     fn, q, _, _ = fit_section(freq[band], (vout / vin)[band])
-    return [("q", q), ("fn_hz", fn)]
+    return [("q", q), ("fn_hz", fn), ("position", position)]
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 2:
-        print("usage: python3 -m hohtap.section [section.data [SECTION]]", file=sys.stderr)
+    if len(argv) > 1:
+        print("usage: python3 -m hohtap.section [section.data]", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if argv:
@@ -29,15 +42,7 @@ def main(argv=None):
     else:
         print("section: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
         return 2
-
-    text = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_SECTION")
-
-    def compute():
-        if text is None:
-            raise MeasureError("no section given and SIGNOFF_SECTION is not set")
-        return measure(path, parse_section(text))
-
-    return print_figures("section", compute)
+    return print_figures("section", lambda: measure(path))
 
 
 if __name__ == "__main__":

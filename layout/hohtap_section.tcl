@@ -8,13 +8,20 @@ array set size {
     narrow      {10 2}
     start       {0.5 4}
     tap         {1.25 16}
-    tau1        {7.07 20}
-    tau2        {7.07 10}
-    q           {7.88 10}
-    dummy       {7.88 10}
+    tau1        {7.1 20}
+    tau2        {7.1 20}
+    qc          {7.1 20}
+    qa          {7.43 20}
+    qb          {8.1 20}
+    dummy       {7.1 4}
+    switch      {1 0.5}
+    invertp     {0.42 1}
+    invertn     {0.42 1}
     cascode     {10 4}
-    cap         {57.6 57.6}
+    cap         {55 55}
 }
+
+# the dummies only give the end devices a neighbour's edge, so their gate is short to save row width
 
 set kind(pair)        sky130_fd_pr__nfet_01v8_lvt
 set kind(diode)       sky130_fd_pr__nfet_01v8_lvt
@@ -22,8 +29,13 @@ set kind(narrow)      sky130_fd_pr__nfet_01v8_lvt
 set kind(start)       sky130_fd_pr__nfet_01v8_lvt
 set kind(tau1)        sky130_fd_pr__nfet_01v8_lvt
 set kind(tau2)        sky130_fd_pr__nfet_01v8_lvt
-set kind(q)           sky130_fd_pr__nfet_01v8_lvt
+set kind(qc)          sky130_fd_pr__nfet_01v8_lvt
+set kind(qa)          sky130_fd_pr__nfet_01v8_lvt
+set kind(qb)          sky130_fd_pr__nfet_01v8_lvt
 set kind(dummy)       sky130_fd_pr__nfet_01v8_lvt
+set kind(switch)      sky130_fd_pr__nfet_01v8
+set kind(invertn)     sky130_fd_pr__nfet_01v8
+set kind(invertp)     sky130_fd_pr__pfet_01v8
 set kind(equaliser)   sky130_fd_pr__nfet_05v0_nvt
 set kind(cascode)     sky130_fd_pr__nfet_05v0_nvt
 set kind(mirror)      sky130_fd_pr__pfet_01v8_lvt
@@ -179,15 +191,17 @@ proc row_width {items} {
     return $width
 }
 
-proc place_row {row centre y items} {
-    set x [expr {$centre - [row_width $items] / 2.0}]
+proc place_row {row x y align items} {
+    set height [row_height $items]
     foreach item $items {
         if {[string is double $item]} {
             set x [expr {$x + $item}]
             continue
         }
         lassign $item name role
-        place $name $role $x $y $row
+        set offset [dict get [list bottom 0 top [expr {$height - [frame_height $role]}] \
+            centre [expr {($height - [frame_height $role]) / 2.0}]] $align]
+        place $name $role $x [expr {$y + $offset}] $row
         set x [expr {$x + [frame_width $role]}]
     }
 }
@@ -226,10 +240,15 @@ proc contact {name side end} {
 }
 
 # a drop: via1 on the terminal, metal2 to the net's track in the channel above or below
-proc drop {name side end net} {
+# a jog moves the via sideways in metal1, where a short gate leaves no room beside the gate's own via
+proc drop {name side end net {jog 0}} {
     global rowof
     set channel [expr {$end eq "top" ? $rowof($name) + 1 : $rowof($name)}]
     lassign [contact $name $side $end] x y
+    if {$jog != 0} {
+        hwire metal1 $x [expr {$x + $jog}] $y 0.23
+        set x [expr {$x + $jog}]
+    }
     drop_at $x $y $channel $net
 }
 
@@ -242,6 +261,24 @@ proc drop_at {x y channel net {start via1}} {
     vwire metal2 $x $y $ty
     paint_via via1 $x $ty
     lappend reach($channel,$net) $x
+    lappend ::runs [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $net]
+}
+
+# a metal2 riser joining one net's tracks in several channels
+proc riser {x net keys {above 0}} {
+    global track reach
+    set ys {}
+    foreach channel $keys {
+        set y $track($channel,$net)
+        paint_via via1 $x $y
+        lappend reach($channel,$net) $x
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    set y1 [lindex $ys 0]
+    set y2 [expr {[lindex $ys end] + $above}]
+    vwire metal2 $x $y1 $y2
+    lappend ::runs [list $x $y1 $y2 $net]
 }
 
 # metal1 across the shared guard ring between two neighbouring strips
@@ -277,15 +314,21 @@ proc fingers {name} {
     hwire metal2 $xl $xr $y
 }
 
-# channel tracks, numbered from the row below
+# channel tracks, numbered from the row below; nets listed together share one track's height
 proc channel {index base nets} {
     global track
     set y [expr {$base + $::margin}]
-    foreach net $nets {
-        set track($index,$net) $y
+    foreach entry $nets {
+        foreach net $entry {
+            set track($index,$net) $y
+        }
         set y [expr {$y + $::pitch}]
     }
     return [expr {$y - $::pitch + $::margin}]
+}
+
+proc channel_height {nets} {
+    return [expr {2 * $::margin + $::pitch * ([llength $nets] - 1)}]
 }
 
 # devices, drawn afresh because load would read a stale cell from disk
@@ -298,10 +341,16 @@ foreach role [array names size] {
 
 # placement
 load scratch -silent
+set runs {}
 
-set bias_row {
-    {dummy_left dummy} {qa q} {tau2a tau2} {tau1a tau1} {tau1b tau1} {tau2b tau2} {qb q} {dummy_right dummy}
+# bias group in common centroid: every group is point-symmetric about the middle of row 1,
+# and xqa and xqb, which are never on together, straddle it
+set bias_rows {
+    {{dummy_0l dummy} {tau1_1 tau1} {qc_1 qc} {tau2_1 tau2} {tau1_2 tau1} {dummy_0r dummy}}
+    {{dummy_1l dummy} {tau1_3 tau1} {qa qa} {qb qb} {tau1_4 tau1} {dummy_1r dummy}}
+    {{dummy_2l dummy} {tau1_5 tau1} {tau2_2 tau2} {qc_2 qc} {tau1_6 tau1} {dummy_2r dummy}}
 }
+set mode_group [list {switcha switch} 1.0 {switchb switch} 1.0 {invertn invertn} $group_gap {invertp invertp}]
 set amplifier_row [list \
     {dp1 diode} {mp1 pair} {mn1 pair} {dn1 diode} {mp3 narrow} {mn3 narrow} {start1 start} {start2 start} $group_gap \
     {ep1 equaliser} $native_gap {en1 equaliser} $native_gap {cas1 cascode} $native_gap {casq cascode} $native_gap \
@@ -313,21 +362,44 @@ set mirror_row [list \
 
 set cap_height [frame_height cap]
 set cap_reach [expr {-[lindex $frame(cap) 0]}]
-set width [expr {4 * $cap_reach + $cap_gap}]
+
+# the capacitors' bottom plates are reached on their outer edges, between the top plate and the plate's own contact strip
+lassign $terminal(cap,capm) mx1 my1 mx2 my2
+lassign $terminal(cap,strip) sx1 sy1 sx2 sy2
+set plate_edge [expr {$cap_reach - ($mx2 + $sx1) / 2.0}]
+
+# risers on the left, then the bias group; the q mode group follows it in row 1,
+# short of the vdd and vss risers on the right
+set riser_nets {bias1 bias2 biasq vtau}
+set bias_left [expr {$plate_edge + $pitch * ([llength $riser_nets] + 1)}]
+set row1 [concat [lindex $bias_rows 1] 1.0 $mode_group]
+set width [expr {max(4 * $cap_reach + $cap_gap, $bias_left + [row_width $row1] + $plate_edge + 3 * $pitch,
+    [row_width $amplifier_row] + 2 * ($plate_edge + 3 * $pitch))}]
 set centre [expr {$width / 2.0}]
 
-set lower_tracks {vq stackq stack2}
-set y0 [expr {$margin + $pitch * [llength $lower_tracks]}]
-channel 0 [expr {$y0 - $margin - $pitch * [llength $lower_tracks]}] $lower_tracks
+# channels 1 and 2 are made equal, so the three bias rows lie at one pitch
+set lower_tracks {vss bias1 biasq bias2 vtau}
+set middle_tracks {sourcea sourceb biasq {bias1 qmoden} {vtau qmode} {bias2 vdd} vss}
+set bias_channel [expr {max([channel_height $lower_tracks], [channel_height $middle_tracks])}]
+
+set y0 0.4
 set track(0,vss) $y0
-place_row 0 $centre $y0 $bias_row
-set y1 [channel 1 [expr {$y0 + [row_height $bias_row]}] {bias1 bias2 biasq vtau vin tail1 tailq tail2}]
-place_row 1 $centre $y1 $amplifier_row
-set y2 [channel 2 [expr {$y1 + [row_height $amplifier_row]}] {d1p d1n d2p d2n v1 vout mir1 mir2 vdd}]
-place_row 2 $centre $y2 $mirror_row
-set y3 [expr {$y2 + [row_height $mirror_row]}]
-set track(3,vdd) $y3
-set height [expr {max([channel 3 $y3 {mir1 mir2 iout}], $cap_height)}]
+place_row 0 $bias_left $y0 centre [lindex $bias_rows 0]
+set base [expr {$y0 + [row_height [lindex $bias_rows 0]]}]
+channel 1 $base $lower_tracks
+set y1 [expr {$base + $bias_channel}]
+place_row 1 $bias_left $y1 centre $row1
+set base [expr {$y1 + [row_height $row1]}]
+channel 2 $base $middle_tracks
+set y2 [expr {$base + $bias_channel}]
+place_row 2 $bias_left $y2 centre [lindex $bias_rows 2]
+set y3 [channel 3 [expr {$y2 + [row_height [lindex $bias_rows 2]]}] {bias1 bias2 biasq vtau vin tail1 tailq tail2}]
+place_row 3 [expr {$centre - [row_width $amplifier_row] / 2.0}] $y3 bottom $amplifier_row
+set y4 [channel 4 [expr {$y3 + [row_height $amplifier_row]}] {d1p d1n d2p d2n v1 vout mir1 mir2 vdd}]
+place_row 4 [expr {$centre - [row_width $mirror_row] / 2.0}] $y4 bottom $mirror_row
+set y5 [expr {$y4 + [row_height $mirror_row]}]
+set track(5,vdd) $y5
+set height [expr {max([channel 5 $y5 {mir1 mir2 iout}], $cap_height)}]
 
 # capacitors over the amplifiers, top plates facing the gap between them
 set cap_bottom [expr {$height - $cap_height}]
@@ -340,23 +412,48 @@ flatten $top
 load $top
 cellname delete scratch
 
-# bias row: tau and q pairs in common centroid, a dummy at each end
-foreach name {dummy_left dummy_right} {
-    lassign [strip $name L] xl yl1 yl2
-    lassign [strip $name R] xr yr1 yr2
-    paint_box metal1 [expr {$xl - 0.115}] [expr {$y0 - 0.16}] [expr {$xr + 0.115}] [expr {$yl1 + 0.3}]
+# bias rows: drains on the right strip, sources on the left; rows 0 and 1 drop up and row 2 down
+foreach {row end} {0 top 1 top 2 bottom} {
+    foreach item [lindex $bias_rows $row] {
+        lassign $item name role
+        if {$role eq "dummy"} {
+            lassign [strip $name L] xl yl1 yl2
+            lassign [strip $name R] xr
+            lassign [gate $name [expr {$end eq "top" ? "T" : "B"}]] gy
+            if {$end eq "top"} {
+                paint_box metal1 [expr {$xl - 0.115}] [expr {$yl2 - 0.3}] [expr {$xr + 0.115}] [expr {$gy + 0.115}]
+            } else {
+                paint_box metal1 [expr {$xl - 0.115}] [expr {$gy - 0.115}] [expr {$xr + 0.115}] [expr {$yl1 + 0.3}]
+            }
+            drop $name G $end vss
+            continue
+        }
+        set drain [dict get {tau1 bias1 tau2 bias2 qc biasq qa biasq qb biasq} $role]
+        set source [dict get {tau1 vss tau2 vss qc vss qa sourcea qb sourceb} $role]
+        set bias_drops($name) [list L $end $source G $end vtau R $end $drain]
+    }
 }
-jumper tau1a R tau1b L
-foreach {name side end net} {
-    qa L top biasq     qa G top vtau     qa R bottom stackq
-    tau2a L top bias2  tau2a G top vtau  tau2a R bottom stack2
-    tau1a L bottom vss tau1a G top vtau  tau1a R top bias1
-    tau1b L top bias1  tau1b G top vtau  tau1b R bottom vss
-    tau2b L bottom stack2 tau2b G top vtau tau2b R bottom vss
-    qb L bottom stackq qb G top vtau     qb R bottom vq
+foreach name [lsort [array names bias_drops]] {
+    foreach {side end net} $bias_drops($name) {
+        drop $name $side $end $net
+    }
+}
+
+# q mode: xqa's switch on the inverted level, xqb's on qmode itself
+foreach {name side end net jog} {
+    switcha L top sourcea -0.45  switcha G top qmoden 0  switcha R top vss 0.45
+    switchb L top sourceb -0.45  switchb G top qmode 0   switchb R top vss 0.45
+    invertn L top qmoden 0       invertn G top qmode 0   invertn R top vss 0
+    invertp L top qmoden 0       invertp G top qmode 0   invertp R top vdd 0
 } {
-    drop $name $side $end $net
+    drop $name $side $end $net $jog
 }
+
+# the inverter's n well on its own source
+lassign [strip invertp R] x ys1 ys2
+set ring [expr {[lindex $origin(invertp) 0] + [lindex $frame(invertp) 2]}]
+hwire metal1 $x $ring [expr {($ys1 + $ys2) / 2.0}] 0.23
+paint_via viali $ring [expr {($ys1 + $ys2) / 2.0}]
 
 # amplifier row, pairs and diodes in two fingers with the outer strips on the source diode's net
 foreach name {dp1 mp1 mn1 dn1 dp2 mp2 mn2 dn2} {
@@ -420,31 +517,56 @@ foreach {name side end net} {
 
 # supply to the amplifier row, through the gap between the mirrors
 set x [expr {[lindex $origin(moc1) 0] + [lindex $frame(selfcascode) 2] + $group_gap / 2.0}]
-drop_at $x $track(2,vdd) 3 vdd
-lappend reach(2,vdd) $x
+drop_at $x $track(4,vdd) 5 vdd
+lappend reach(4,vdd) $x
 
-# capacitor plates: top plates through a via stack in the gap, bottom plates at the outer edge
+# risers: the bias nets on the left, vss on both outer edges where the capacitors' bottom plates
+# come down, and vdd for the inverter on the right
+set x [expr {$plate_edge + $pitch}]
+foreach net $riser_nets {
+    riser $x $net {1 2 3}
+    set x [expr {$x + $pitch}]
+}
+set plate_right [expr {$width - $plate_edge}]
+set supply_right [expr {$plate_right - 2 * $pitch}]
+set ring_top [expr {[lindex $origin(dummy_2l) 1] + [lindex $frame(dummy) 1]}]
+riser $plate_edge vss {0 1 2} [expr {$ring_top - $track(2,vss)}]
+riser $plate_right vss {0 2} 0.7
+riser $supply_right vdd {2 5}
+foreach x [list $plate_edge $plate_right] {
+    set y [expr {$track(2,vss) + 0.7}]
+    if {$y < $cap_bottom + 0.5} {
+        error "the bottom plates' vss via at y = $y lies under the capacitors' edge"
+    }
+    paint_via via2 $x $y
+}
+
+# the bias rows' guard rings reach the vss riser at their left dummies
+foreach name {dummy_0l dummy_1l dummy_2l} {
+    lassign $origin($name) ox oy
+    set x [expr {$ox + [lindex $frame(dummy) 0]}]
+    set y [expr {$oy + [lindex $frame(dummy) 1]}]
+    hwire metal1 $plate_edge $x $y
+    paint_via via1 $plate_edge $y
+    paint_via viali $x $y
+}
+
+# capacitor top plates through a via stack in the gap
 foreach {name net flip} {c1 v1 -1 c2 vout 1} {
     lassign $origin($name) ox oy
     lassign $terminal(cap,plate) px1 py1 px2 py2
-    lassign $terminal(cap,capm) mx1 my1 mx2 my2
-    lassign $terminal(cap,strip) sx1 sy1 sx2 sy2
     set edge [expr {$ox + $flip * $px1}]
     set x [expr {$centre + $flip * 0.7}]
-    set ty $track(2,$net)
+    set ty $track(4,$net)
     hwire metal4 $edge $x [expr {$ty + 1.2}] 0.5
     paint_via via3 $x [expr {$ty + 1.2}]
     vwire metal3 $x [expr {$ty + 0.6}] [expr {$ty + 1.2}] 0.5
     paint_via via2 $x [expr {$ty + 0.6}]
-    drop_at $x [expr {$ty + 0.6}] 2 $net via2
-    set xs [expr {$ox + $flip * ($mx2 + $sx1) / 2.0}]
-    set ys [expr {$oy + $py1 + 0.5}]
-    paint_via via2 $xs $ys
-    drop_at $xs $ys 0 vss via2
+    drop_at $x [expr {$ty + 0.6}] 4 $net via2
 }
 
 # tracks and rails, the ports' tracks run to the edge
-set edges {1,vin left 1,vtau left 0,vq right 2,vout right 3,iout right 0,vss both 3,vdd both}
+set edges {3,vin left 3,vtau left 2,qmode right 4,vout right 5,iout right 0,vss both 5,vdd both}
 foreach key [array names reach] {
     lassign [split $key ,] channel net
     set xs [lsort -real $reach($key)]
@@ -454,6 +576,7 @@ foreach key [array names reach] {
     if {$side in {left both}} {set x1 0.2}
     if {$side in {right both}} {set x2 [expr {$width - 0.2}]}
     hwire metal1 $x1 $x2 $track($channel,$net)
+    set extent($key) [list $x1 $x2]
 
     # drops of one net that meet a track from above and below too close for metal2 spacing are merged
     foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
@@ -466,19 +589,41 @@ foreach key [array names reach] {
     }
 }
 
-# guard rings to the rails
-foreach name {dummy_left qa tau2a tau1a tau1b tau2b qb dummy_right} {
-    paint_via viali [lindex $origin($name) 0] $y0
+# nets that share a track's height must stay apart along it
+foreach first [array names extent] {
+    foreach second [array names extent] {
+        lassign [split $first ,] channel1 net1
+        lassign [split $second ,] channel2 net2
+        if {$channel1 != $channel2 || $net1 >= $net2 || $track($channel1,$net1) != $track($channel2,$net2)} continue
+        lassign $extent($first) a1 b1
+        lassign $extent($second) a2 b2
+        if {$a1 < $b2 + 1.0 && $a2 < $b1 + 1.0} {
+            error "tracks of $net1 and $net2 in channel $channel1 overlap"
+        }
+    }
 }
+
+# metal2 runs of two nets closer than the metal2 spacing, reported for the designer
+foreach first $runs {
+    foreach second $runs {
+        lassign $first x1 a1 b1 net1
+        lassign $second x2 a2 b2 net2
+        if {$net1 ne $net2 && $x1 <= $x2 && abs($x1 - $x2) < 0.46 && $a1 < $b2 + 0.46 && $a2 < $b1 + 0.46} {
+            puts "hohtap_section: metal2 of $net1 and $net2 meet near x = $x1, y = $a1 to $b1"
+        }
+    }
+}
+
+# guard rings to the rails
 foreach name {mdc1 md1 mo1 moc1 mdc2 md2 mo2 moc2} {
     lassign $origin($name) x y
-    if {abs($y + [lindex $frame($roleof($name)) 3] - $y3) < $grid} {
-        paint_via viali $x $y3
+    if {abs($y + [lindex $frame($roleof($name)) 3] - $y5) < $grid} {
+        paint_via viali $x $y5
     }
 }
 
 # ports
-foreach net {vin vout iout vtau vq vdd vss} {
+foreach net {vin vout iout vtau qmode vdd vss} {
     lassign $port($net) x y
     box values [internal $x] [internal $y] [internal $x] [internal $y]
     label $net c metal1

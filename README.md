@@ -292,70 +292,81 @@ low.
 
 The section is drawn by a Magic script, layout/hohtap_section.tcl, from the
 kit's device generators, and `make layout` writes
-build/layout/hohtap_section.gds. It measures 123.4 um by 58.0 um (7158 um2),
-the footprint of the two MIM capacitors, which face each other across a
-4.5 um gap where their top plates come down to the wiring. The devices stand
-in three rows under them.
+build/layout/hohtap_section.gds. It measures 118.2 um by 69.2 um (8182 um2).
+The two MIM capacitors (55 um by 55 um) face each other across a 4.5 um gap
+where their top plates come down to the wiring, and cover the mirror and
+amplifier rows and the upper two bias rows. The devices stand in five rows.
 
 | row | devices, left to right |
 |---|---|
 | mirrors (top) | A1's mirror (xmdc, xmd, xmo, xmoc), A2's mirror in the same order, tap copy |
 | amplifiers | A1's diode, pair and diode (two fingers each), A3's pair, both start-up clamps, the seven natives (A1's equalisers, the cascodes of tau1, Q and tau2, A2's equalisers), A2's diode, pair and diode |
-| bias (bottom) | dummy, xqa, xtau2a, xtau1a, xtau1b, xtau2b, xqb, dummy |
+| bias, upper | dummy, xtau1_5, xtau2_2, xqc_2, xtau1_6, dummy |
+| bias, middle | dummy, xtau1_3, xqa, xqb, xtau1_4, dummy, then the q-mode switches xswitcha and xswitchb and the inverter |
+| bias, lower | dummy, xtau1_1, xqc_1, xtau2_1, xtau1_2, dummy |
 
-The three bias groups share one centroid in the middle of the bias row, and
-the dummies at its ends have gate, source and drain on vss. The natives abut
+The twelve bias devices form a common centroid of three rows by four
+columns. Each of the tau1, tau2 and qc groups is point-symmetric about the
+middle of the centre row, and xqa and xqb, which are never on together,
+straddle that point. The three rows are placed at one pitch, so the centroid
+holds in both directions. The dummies at the row ends have the bias devices'
+width and a 4 um gate, with gate, source and drain on vss. The natives abut
 in one thick-oxide region, 0.1 um apart because their n tip implants need
-0.7 um of space. Neighbouring devices share their guard rings. The wiring
-runs in metal1 tracks in the channels between the rows, reached from each
-device by metal2. Metal3 and above are left to the capacitors, whose
-bottom plates cover the rows on vss.
+0.7 um of space. Neighbouring devices share their guard rings.
+
+The wiring runs in metal1 tracks in the channels between the rows, reached
+from each device by metal2. The bias channels are joined by metal2 risers
+at the left edge. Metal3 and above are left to the capacitors, whose bottom
+plates are on vss and reach it at their outer edges.
 
 | port | track |
 |---|---|
 | vin, vtau | metal1, channel under the amplifier row, left edge |
 | vout | metal1, channel over the amplifier row, right edge |
 | iout | metal1, over the mirror row, right edge |
-| vq | metal1, under the bias row, right edge |
-| vdd, vss | metal1 rails on the outer guard rings of the top and bottom rows, full width |
+| qmode | metal1, channel over the middle bias row, right edge |
+| vdd | metal1 rail on the mirror row's outer guard ring, full width |
+| vss | metal1 rail on the lower bias row's outer guard ring, full width |
 
 Every device size is set in one table at the top of the script, and the rows
 and channels are placed from the generators' drawn frames. A change of size
 is made in that table, followed by `make layout` and
-`signoff run signoff/hohtap_section.toml`. The section's configuration reads
-the built GDS, so `make layout` must run before `make check`.
+`signoff run signoff/hohtap_section.toml`. The script stops if two nets that
+share a track's height would meet along it. The section's configuration reads
+the built GDS, so `make layout` must run before `make check`. LVS names the
+extracted nets after the schematic, so benches probe inner nets such as
+v(xdut.xs1.tail1) on the drawn section too.
 
 The configuration of kind analog, signoff/hohtap_section.toml, runs DRC,
 LVS against the section's schematic and its children's (listed together as
 the schematic), extraction of wiring capacitance, and the section bench on
-the extracted netlist. The bench drives one section through 10 kOhm at the
-1.14 V common mode, loads it with a second section, ties vq to vss through
-the host's 100 Ohm, and biases vtau with a PTAT current of
-23.8 nA x T/300.15 K x 8^(-(k-1)/7) into a unit tau device (W = 8 um,
-L = 16 um) under a native cascode. A second-order fit of vout over vin gives
-Q and fn.
+the extracted netlist. The bench biases vtau with a PTAT current of
+6.37 nA x T/300.15 K x 8^(-(k-1)/7) into one tau unit (W = 7.1 um,
+L = 20 um) under the section's native cascode, where k is the first cascade
+position that the drawn section serves (served = 1) or the last (served = 2).
+The configuration gives those positions in its own include,
+benches/section_served.spi, which today names 1 and 8 because one drawn
+section serves the whole cascade. A section at the same bias, itself driven
+through 10 kOhm from the 1.14 V common mode, drives the section under test,
+a third section loads it, and qmode is held low through 1 kOhm to vss. A
+second-order fit of vout over vin gives Q and fn.
 
-| corner | section | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
+| corner | position | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
 |---|---|---|---|---|---|
-| tt | 1 | 2.853 | 2.821 | 3933 | 4128 |
-| tt | 8 | 2.614 | 2.597 | 508 | 533 |
-| ss_cold | 1 | 2.747 | 2.718 | 3493 | 3649 |
-| ss_cold | 8 | 2.491 | 2.476 | 450 | 470 |
-| ff_hot | 1 | 3.008 | 2.973 | 4467 | 4717 |
-| ff_hot | 8 | 2.776 | 2.748 | 583 | 616 |
+| tt | 1 | 2.868 | 2.835 | 3893 | 4089 |
+| tt | 8 | 2.779 | 2.761 | 509 | 534 |
+| ss_cold | 1 | 2.803 | 2.770 | 3469 | 3625 |
+| ss_cold | 8 | 2.758 | 2.740 | 453 | 473 |
+| ff_hot | 1 | 2.956 | 2.921 | 4419 | 4670 |
+| ff_hot | 8 | 2.801 | 2.772 | 581 | 614 |
 
 The extracted figures come from `signoff run signoff/hohtap_section.toml`,
 which ends in SIGNOFF PASS (DRC clean in KLayout's and Magic's rules, LVS
-matched, 36 devices and 7 ports), the schematic ones from
+matched, 46 devices and 7 ports), the schematic ones from
 `signoff sim signoff/hohtap_section.toml section --schematic`. Every value
 lies within the 2.38 to 3.22 of the section_q row. The layout raises Q by
-0.015 to 0.035. It lowers fn by about 5%, because the extraction adds about
-0.35 pF from each top plate to vss, of which 0.30 pF is the overlap of metal4
-on metal3 inside the capacitor that Magic counts beside the MIM device
-itself. The capacitor's top plate lies between those two layers, so that
-share looks counted twice. The design is centred on the extracted netlist
-(6.6 pF MIMs), so a layout without that share would run about 5% faster,
-which fn1 at the high ibias end at ff_hot (4915 Hz) would not hold.
+0.02 to 0.035 and lowers fn by about 5%, mostly through the 0.29 pF that
+the extraction adds from each capacitor's top plate to vss.
 
-The layout fault (tests/faults/q_stack_wrong_track.patch) drops the middle
-of the Q stack onto the tau2 stack's track, and LVS catches it.
+The layout fault (tests/faults/q_stack_wrong_track.patch) drops the drain of
+xqa onto the tau1 track in the middle bias channel, and LVS catches it.
