@@ -40,7 +40,7 @@ xnarrow inp cm narrow_drainp narrow_drainn narrow_tail vss hohtap_ota_narrow
 xnarrow_cascode narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnarrow_qc1 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xnarrow_qc2 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xnarrow_qa narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.43 l=20 ad=2.15 as=2.15 pd=15.44 ps=15.44
+xnarrow_qa narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.05 l=20 ad=2.04 as=2.04 pd=14.68 ps=14.68
 vnarrow narrow_out cm 0
 
 .control

@@ -4,15 +4,15 @@ array set size {
     diode       {20 2 2}
     equaliser   {10 4}
     mirror      {5 16}
-    selfcascode {5 0.5}
+    selfcascode {20 2}
     narrow      {10 2}
     start       {0.5 4}
     tap         {1.25 16}
     tau1        {7.1 20}
     tau2        {7.1 20}
     qc          {7.1 20}
-    qa          {7.43 20}
-    qb          {8.1 20}
+    qa          {7.05 20}
+    qb          {7.9 20}
     dummy       {7.1 4}
     switch      {1 0.5}
     invertp     {0.42 1}
