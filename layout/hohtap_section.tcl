@@ -4,7 +4,7 @@ array set size {
     diode       {20 2 2}
     equaliser   {10 4}
     mirror      {5 16}
-    selfcascode {20 2}
+    selfcascode {20 2 2}
     narrow      {10 2}
     start       {0.5 4}
     tap         {1.25 16}
@@ -293,7 +293,7 @@ proc jumper {first first_side second second_side} {
 proc diode {name side end} {
     lassign [gate $name [expr {$end eq "top" ? "T" : "B"}]] gy gx1 gx2
     lassign [strip $name $side] sx sy1 sy2
-    set gx [expr {$side eq "L" ? $gx1 + 0.1 : $gx2 - 0.1}]
+    set gx [dict get [list L [expr {$gx1 + 0.1}] M [expr {$sx + 0.115}] R [expr {$gx2 - 0.1}]] $side]
     set sy [expr {$end eq "top" ? $sy2 - 0.3 : $sy1 + 0.3}]
     paint_box metal1 [expr {$sx - 0.115}] $sy $gx [expr {$gy + ($end eq "top" ? 0.115 : -0.115)}]
     paint_box metal1 [expr {$sx - 0.115}] $sy [expr {$sx + 0.115}] $gy
@@ -492,9 +492,12 @@ foreach {name side end net} {
     drop $name $side $end $net
 }
 
-# mirror row
-diode mdc1 L top
-diode mdc2 L top
+# mirror row, self-cascodes in two fingers with the outer strips on the source's net
+foreach name {mdc1 moc1 mdc2 moc2} {
+    fingers $name
+}
+diode mdc1 M top
+diode mdc2 M top
 jumper mdc1 R md1 L
 jumper md1 R mo1 L
 jumper mo1 R moc1 L
@@ -502,14 +505,14 @@ jumper mdc2 R md2 L
 jumper md2 R mo2 L
 jumper mo2 R moc2 L
 foreach {name side end net} {
-    mdc1 L bottom mir1  mdc1 G top mir1
+    mdc1 M bottom mir1  mdc1 G top mir1
     md1 G top mir1      md1 R top vdd
     mo1 G top mir1      mo1 L top vdd
-    moc1 G top mir1     moc1 R bottom v1
-    mdc2 L bottom mir2  mdc2 G top mir2
+    moc1 G top mir1     moc1 M bottom v1
+    mdc2 M bottom mir2  mdc2 G top mir2
     md2 G top mir2      md2 R top vdd
     mo2 G top mir2      mo2 L top vdd
-    moc2 G top mir2     moc2 R bottom vout
+    moc2 G top mir2     moc2 M bottom vout
     tap G top mir2      tap L top vdd      tap R top iout
 } {
     drop $name $side $end $net
