@@ -11,8 +11,8 @@ CELL = ROOT / "cells" / "hohtap_bias.spice"
 OUT = ROOT / "benches" / "loop_lineend.spi"
 TAPS = 8
 GROUP = "sky130_fd_pr__nfet_01v8_lvt w=87.1 l=20 ad=25.3 as=25.3 pd=174.8 ps=174.8"
-CASCODE = "sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58"
-CASCODES = 3
+CASCODE = "sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+CASCODES = 11
 
 
 def broken_copy(cell, name, devices, old_gate, new_gate, extra_ports):
@@ -45,7 +45,7 @@ def fixture(prefix, subckt, extra):
              f" * (1 - exp(-max(v({vdd}, {ibias}) - 0.2, 0) / 25m))",
              f"v{prefix}_supply {prefix}_vdd 0 {{vdd}}",
              f"x{prefix} {prefix}_ibias {taps} {prefix}_vdd 0 {extra} {subckt}"]
-    # each tap carries one section's bias group: its devices as one gate area, and its three cascodes
+    # each tap carries one section's bias group: its devices as one gate area, and its eleven cascode units
     for k in range(1, TAPS + 1):
         lines.append(f"x{prefix}_load{k} {prefix}_group{k} {prefix}_vtau{k} 0 0 {GROUP}")
         for j in range(1, CASCODES + 1):
@@ -63,7 +63,7 @@ def main(argv=None):
     deck.append(broken_copy(cell, "hohtap_bias_le1", ["xfollow1"], "sense1", "gate1", ["sense1", "gate1"]))
     deck.append("")
     deck.append("* hohtap_bias with the loop of line end 8 broken between vtau8 and the gates that copy it")
-    deck.append(broken_copy(cell, "hohtap_bias_le8", [*(f"xend8_{k}" for k in range(1, 7)), "xend8_cascode", "xcopy", "xcopy_cascode"], "vtau8", "gate8",
+    deck.append(broken_copy(cell, "hohtap_bias_le8", [*(f"xend8_{k}" for k in range(1, 7)), *(f"xend8_cascode_{k}" for k in range(1, 7)), "xcopy", "xcopy_cascode"], "vtau8", "gate8",
                             ["gate8"]))
     deck.append("")
     deck.append("* line end 1, each tap loaded with one section's bias group")

@@ -11,7 +11,7 @@ vcommon cm 0 {vcm}
 
 * tau bias from a unit replica under its native cascode, as in the bias block
 ibias vdd vtau {ibench}
-xreplica_cascode vtau vtau replica vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreplica_cascode vtau vtau replica vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xreplica replica vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 
 * differential input on both positive inputs
@@ -19,7 +19,12 @@ vdiff inp cm 0
 
 * wide ota with a1's tail, output held at the common mode
 xwide inp cm wide_out wide_mir wide_drainp wide_drainn wide_tail vdd vss hohtap_ota_wide
-xwide_cascode wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xwide_cascode1 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwide_cascode2 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwide_cascode3 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwide_cascode4 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwide_cascode5 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xwide_cascode6 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xwide_tail1 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xwide_tail2 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xwide_tail3 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
@@ -37,7 +42,9 @@ xhost_off4 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 
 xhost_off5 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xhost_off6 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xnarrow inp cm narrow_drainp narrow_drainn narrow_tail vss hohtap_ota_narrow
-xnarrow_cascode narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnarrow_cascode1 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnarrow_cascode2 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xnarrow_cascode3 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnarrow_qc1 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xnarrow_qc2 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xnarrow_qa narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.43 l=20 ad=2.15 as=2.15 pd=15.44 ps=15.44

@@ -11,7 +11,7 @@ vground vss 0 0
 
 * bias as at a line end: a ptat current into a unit tau device under a native cascode on vtau
 btau vdd vtau i = {itau1} * (temper + 273.15) / 300.15 * pow(8, -({section} - 1) / 7)
-xcascode vtau vtau unit vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcascode vtau vtau unit vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xunit unit vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * q mode low, from the host's 1 kohm driver

@@ -11,7 +11,12 @@ xend8_3 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=
 xend8_4 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46
 xend8_5 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46
 xend8_6 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.44 l=20 ad=2.16 as=2.16 pd=15.46 ps=15.46
-xend8_cascode ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the section's tail cascode
+xend8_cascode_1 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the section's cascode unit, one for each unit below
+xend8_cascode_2 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xend8_cascode_3 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xend8_cascode_4 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xend8_cascode_5 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xend8_cascode_6 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinvert8 sink ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high-vt so ibias sits 0.8 to 0.9 v under vdd, inside the host's compliance
 xsinkdiode sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit inside the loop, small so its pole sits far above the crossover
 xsink1 vtau8 sink vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units sink the line current for 1/4 of it in xinvert8
@@ -28,7 +33,7 @@ xzero8 comp8 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=16 ad=1.65 as=1.65 p
 
 * copy of line end 8
 xcopy copy vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ one section unit, the geometry of line end 1
-xcopy_cascode mirror vtau8 copy vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the section's tail cascode
+xcopy_cascode mirror vtau8 copy vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the section's cascode unit
 
 * mirror 1 to 8
 * each side is a self-cascode, so the long devices of both sides sit at the same vds at every corner
@@ -53,7 +58,7 @@ xmirror8c sense1 mirror mirror_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 a
 
 * line end 1
 xend1 end1 vtau1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ one section unit, 6.4 na at the tap-1 density
-xend1_cascode sense1 vtau1 end1 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ the section's tail cascode
+xend1_cascode sense1 vtau1 end1 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the section's cascode unit
 xfollow1 vdd sense1 vtau1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and not native, so sense1 sits a vgs over vtau1 and xend1_cascode stays saturated at ff_hot
 xcomp1 sense1 comp1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, dominant pole
 xzero1 comp1 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pseudo-resistor at vds = 0, 9 mohm tracking i_tau8 / u_t

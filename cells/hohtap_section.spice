@@ -33,10 +33,21 @@ xinvertp qmoden qmode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12
 xinvertn qmoden qmode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * cascodes
-* a native on vtau holds each bias drain near 0.25 v whatever the pair's common mode
-xcas1 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcas2 tail2 vtau bias2 vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcasq tailq vtau biasq vss sky130_fd_pr__nfet_05v0_nvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one native unit on vtau over each bias unit, so the three bias drains sit at one level
+* the narrow, long unit sets vgs about 95 mv above a w10/l4 cascode's, which puts the bias drains near
+* 115 mv at ss and 0 c; a1's tail then keeps 4 u_t in the troughs of a 300 mvpp input, and the bias
+* units keep 4 u_t at ff_hot
+xcas1_1 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcas1_2 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcas1_3 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcas1_4 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcas1_5 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcas1_6 tail1 vtau bias1 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcas2_1 tail2 vtau bias2 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcas2_2 tail2 vtau bias2 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasq_1 tailq vtau biasq vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ three for the 3.05 or 3.14 units of q current
+xcasq_2 tailq vtau biasq vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcasq_3 tailq vtau biasq vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * 6.05 pf each, and about 0.35 pf more from the wiring in the extraction
 xc1 v1 vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55

@@ -15,6 +15,7 @@ WINDOW_CYCLES = (20, 25)
 SAMPLES_PER_CYCLE = 64
 POINTS_PER_DECADE = 100
 MIN_WINDOW_SAMPLES = 32
+HEADROOM_SECTIONS = (1, 2, 3)
 
 
 def envelope(time, f):
@@ -67,6 +68,45 @@ def ripple(time, taps, t_end, f):
     return float(tap_ripples(time, taps, t_end, f).max())
 
 
+def headroom_nodes(section):
+    """Drain and source node of each cascode, bias device and equaliser of one section."""
+    inside = f"xdut.xs{section}"
+    return [
+        (f"xcas1_s{section}", f"{inside}.tail1", f"{inside}.bias1"),
+        (f"xcas2_s{section}", f"{inside}.tail2", f"{inside}.bias2"),
+        (f"xcasq_s{section}", f"{inside}.tailq", f"{inside}.biasq"),
+        (f"bias1_s{section}", f"{inside}.bias1", "vss"),
+        (f"bias2_s{section}", f"{inside}.bias2", "vss"),
+        (f"biasq_s{section}", f"{inside}.biasq", "vss"),
+        (f"xa1_xep_s{section}", f"{inside}.m1", f"{inside}.d1p"),
+        (f"xa1_xen_s{section}", f"{inside}.v1", f"{inside}.d1n"),
+        (f"xa2_xep_s{section}", f"{inside}.m2", f"{inside}.d2p"),
+        (f"xa2_xen_s{section}", f"vtap{section}", f"{inside}.d2n"),
+    ]
+
+
+def headroom(vectors, devices):
+    """Smallest drain-source voltage of each (name, drain, source) over the record, in volts."""
+    nodes = sorted({node for _, drain, source in devices for node in (drain, source)})
+    found = dict(zip(nodes, require(vectors, nodes, "burst.data")))
+    smallest = {}
+    for name, drain, source in devices:
+        vds = np.asarray(found[drain], dtype=float) - np.asarray(found[source], dtype=float)
+        if vds.size == 0 or not np.all(np.isfinite(vds)):
+            raise MeasureError(f"{name}: drain-source voltage is empty or not finite")
+        smallest[name] = float(vds.min())
+    return smallest
+
+
+def headroom_figures(vectors, devices):
+    """The "name = value" figures in mV: each device's smallest drain-source voltage, then the smallest of all."""
+    smallest = headroom(vectors, devices)
+    if not smallest:
+        raise MeasureError("no device to measure the headroom of")
+    figures = [(f"vds_{name}_mv", 1e3 * vds) for name, vds in smallest.items()]
+    return figures + [("headroom_mv", 1e3 * min(smallest.values()))]
+
+
 def parse_section(text):
     """The section number from SIGNOFF_SECTION, which a command line gives as 8.0 and a row as 8."""
     try:
@@ -103,15 +143,18 @@ def pwl_lines(f):
     return spice_pwl_lines("vburst", "vburst", time, value, digits=6)
 
 
-def run_burst(folder, includes, f):
-    taps = [f"v(vtap{k})" for k in range(1, SECTIONS + 1)]
-    inner = [f"v(xdut.xs{k}.v1)" for k in range(1, SECTIONS + 1)]
+def run_burst(folder, includes, f, devices):
+    taps = [f"vtap{k}" for k in range(1, SECTIONS + 1)]
+    inner = [f"xdut.xs{k}.v1" for k in range(1, SECTIONS + 1)]
+    nodes = taps + inner
+    nodes += [node for _, drain, source in devices for node in (drain, source) if node not in nodes]
+    nodes = list(dict.fromkeys(nodes))
     time, vectors = run_transient(folder, "burst", f"hohtap shaped burst at {number(f)} Hz",
                                   [*includes, "vsig vsig vburst dc {vcm}", *pwl_lines(f)],
-                                  taps + inner, 1 / (SAMPLES_PER_CYCLE * f), burst_stop(f))
-    v2 = np.array(require(vectors, [f"vtap{k}" for k in range(1, SECTIONS + 1)], "burst.data"))
-    v1 = np.array(require(vectors, [f"xdut.xs{k}.v1" for k in range(1, SECTIONS + 1)], "burst.data"))
-    return time, v1, v2
+                                  [f"v({node})" for node in nodes], 1 / (SAMPLES_PER_CYCLE * f), burst_stop(f))
+    v2 = np.array(require(vectors, taps, "burst.data"))
+    v1 = np.array(require(vectors, inner, "burst.data"))
+    return time, v1, v2, vectors
 
 
 def main(argv=None):
@@ -126,8 +169,10 @@ def main(argv=None):
         includes = deck_includes(header, netlist, q35=argv == ["--q35"])
 
         f = section_fn(folder, includes, section)
-        time, v1, v2 = run_burst(folder, includes, f)
+        devices = [device for k in HEADROOM_SECTIONS for device in headroom_nodes(k)]
+        time, v1, v2, vectors = run_burst(folder, includes, f, devices)
         worst = ripple(time, v2, burst_end(f), f)
+        headrooms = headroom_figures(vectors, devices)
     except MeasureError as error:
         print(f"burst: {error}", file=sys.stderr)
         return 1
@@ -139,6 +184,8 @@ def main(argv=None):
         print(f"v1_max_s{k + 1} = {number(v1[k].max())}")
         print(f"v2_min_s{k + 1} = {number(v2[k].min())}")
         print(f"v2_max_s{k + 1} = {number(v2[k].max())}")
+    for name, value in headrooms:
+        print(f"{name} = {number(value)}")
     return 0
 
 

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from hohtap.burst import SAMPLES_PER_CYCLE, burst, burst_end, burst_stop, envelope, pwl_lines, ripple, tap_ripples
+from hohtap.burst import (SAMPLES_PER_CYCLE, burst, burst_end, burst_stop, envelope, headroom, headroom_figures, headroom_nodes,
+                          pwl_lines, ripple, tap_ripples)
 from hohtap.linear import nominal_fns, simulate
 from hohtap.spice import MeasureError
 
@@ -146,3 +147,50 @@ def test_section_from_the_environment():
     for bad in ["0", "9", "2.5", "two", ""]:
         with pytest.raises(MeasureError):
             parse_section(bad)
+
+
+# headroom of the cascodes, bias devices and equalisers
+
+def swinging(drain, source, swing=0.1, count=640):
+    phase = np.linspace(0, 4 * np.pi, count)
+    return drain + swing * np.sin(phase), source + 0.2 * swing * np.sin(phase)
+
+
+def test_headroom_known_answer():
+    drain, source = swinging(0.25, 0.1)
+    vectors = {"tail": drain, "bias": source, "vss": np.zeros_like(drain)}
+    smallest = headroom(vectors, [("cascode", "tail", "bias"), ("unit", "bias", "vss")])
+    assert smallest["cascode"] == pytest.approx(0.07, abs=1e-4)
+    assert smallest["unit"] == pytest.approx(0.08, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second", [(0.12, 0.05), (0.05, 0.12)])
+def test_headroom_worst_is_picked(first, second):
+    one, two = swinging(first + 0.1, 0.0), swinging(second + 0.1, 0.0)
+    vectors = {"d1": one[0], "s1": one[1], "d2": two[0], "s2": two[1]}
+    figures = dict(headroom_figures(vectors, [("one", "d1", "s1"), ("two", "d2", "s2")]))
+    assert figures["vds_one_mv"] == pytest.approx(1e3 * (first + 0.02), abs=0.1)
+    assert figures["vds_two_mv"] == pytest.approx(1e3 * (second + 0.02), abs=0.1)
+    assert figures["headroom_mv"] == pytest.approx(1e3 * (min(first, second) + 0.02), abs=0.1)
+
+
+def test_headroom_missing_vector_fails():
+    drain, source = swinging(0.25, 0.1)
+    with pytest.raises(MeasureError, match="missing vector.*bias"):
+        headroom({"tail": drain}, [("cascode", "tail", "bias")])
+
+
+def test_headroom_non_finite_fails():
+    drain, source = swinging(0.25, 0.1)
+    drain[7] = np.inf
+    with pytest.raises(MeasureError, match="not finite"):
+        headroom({"tail": drain, "bias": source}, [("cascode", "tail", "bias")])
+
+
+def test_headroom_nodes_of_a_section():
+    devices = {name: (drain, source) for name, drain, source in headroom_nodes(2)}
+    assert len(devices) == 10
+    assert devices["xcas1_s2"] == ("xdut.xs2.tail1", "xdut.xs2.bias1")
+    assert devices["biasq_s2"] == ("xdut.xs2.biasq", "vss")
+    assert devices["xa1_xep_s2"] == ("xdut.xs2.m1", "xdut.xs2.d1p")
+    assert devices["xa2_xen_s2"] == ("vtap2", "xdut.xs2.d2n")

@@ -164,6 +164,39 @@ These runs were made outside CI. Each names its run and netlist.
   (burst bench at ff_hot, section 1; the first cut rerun from its own commit
   on its schematic). Sections 1 to 3 add 0.87, 1.09 and 0.29 mV, against
   1.23, 1.42 and 0.59 mV.
+- Headroom under the burst. The burst bench prints the smallest
+  drain-source voltage over the whole record of every tail cascode, bias
+  unit and drain equaliser of sections 1 to 3, and the project row
+  burst_headroom holds the smallest of them to 94 mV (4 U_T at 0 C) during
+  the section-1 burst at ss_cold. The table gives section 1 at ss_cold
+  (`signoff sim signoff/hohtap.toml burst --corner ss_cold --schematic
+  --samples 0 --at section=1` and the same deck on scratch copies).
+
+  | device | W10/L4 cascodes | W0.5/L12 cascode units |
+  |---|---|---|
+  | xcas1 (tail1 - bias1) | 23 | 103 |
+  | xcas2 (tail2 - bias2) | 75 | 198 |
+  | xcasq (tailq - biasq) | 399 | 513 |
+  | bias1, bias2, biasq | 193, 237, 226 | 113, 114, 113 |
+  | xa1 xep, xen | 15, 231 | 16, 231 |
+  | xa2 xep, xen | 115, 176 | 116, 176 |
+
+  (smallest vds in mV). One narrow native unit over each bias unit sets
+  every bias drain about 95 mV lower than the single W10/L4 cascodes did, and
+  equal within 1 mV, because each unit carries one bias unit's current. The
+  bias drains sit at 113, 125 and 137 mV at ss_cold, tt and ff_hot, against
+  208 to 230 mV for bias1 before. A1's mirror-side equaliser is not mended.
+  The equaliser and the pair device under it share the voltage from the
+  mirror's gate to the pair's source, which falls to 163 mV near the input's
+  peak because the mirror's gate sits near 1.0 V at 1.62 V. That is less
+  than 4 U_T for each, so no size or gate connection of the equalisers gives
+  both 94 mV, and the pair device already falls to 36 mV when the input
+  leads the output. A larger equaliser VGS moves the share onto the pair:
+  W2/L8 equalisers gave the equaliser 59 mV, the pair 5 mV and the burst
+  1.07 mVpp, and W1/L8 gave 100 mV, 1 mV and 2.46 mVpp. Mirrors of four
+  times the width raised the shared voltage to 231 mV and the equaliser to
+  59 mV with the pair unchanged. The row stays unmet in signoff/pending
+  until the mirror's VSG falls by about 80 mV.
 - Supply and tap 8 level. The supply bench (sign-off run) puts tap 8 within
   7.2 mV of vin at 1.62 and 1.98 V at every corner, and moves it by 1.66 to
   1.83 mV over that supply range, where the first cut moved it by about
