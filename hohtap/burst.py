@@ -103,12 +103,13 @@ def pwl_lines(f):
     return spice_pwl_lines("vburst", "vburst", time, value, digits=6)
 
 
-def run_burst(folder, includes, f):
+def run_burst(folder, includes, f, step=None):
     taps = [f"v(vtap{k})" for k in range(1, SECTIONS + 1)]
     inner = [f"v(xdut.xs{k}.v1)" for k in range(1, SECTIONS + 1)]
+    step = 1 / (SAMPLES_PER_CYCLE * f) if step is None else step
     time, vectors = run_transient(folder, "burst", f"hohtap shaped burst at {number(f)} Hz",
                                   [*includes, "vsig vsig vburst dc {vcm}", *pwl_lines(f)],
-                                  taps + inner, 1 / (SAMPLES_PER_CYCLE * f), burst_stop(f))
+                                  taps + inner, step, burst_stop(f))
     v2 = np.array(require(vectors, [f"vtap{k}" for k in range(1, SECTIONS + 1)], "burst.data"))
     v1 = np.array(require(vectors, [f"xdut.xs{k}.v1" for k in range(1, SECTIONS + 1)], "burst.data"))
     return time, v1, v2

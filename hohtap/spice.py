@@ -223,17 +223,24 @@ def deck_includes(header, netlist, root=".", q35=False):
             raise MeasureError(f"include file {file} is missing")
         lines.append(f'.include "{file}"')
 
-    # a row's 'at' reaches a command bench only through its environment
+    lines += [f".param qhigh={1 if q35 else 0}", ".param vdd0={vdd}"]
+    lines += [f".param {name}={number(value)}" for name, value in ground_settings().items()]
+    return lines
+
+
+def ground_settings():
+    """The host ground's offset and ripple, which a row's 'at' gives a command bench through its environment."""
     settings = {}
     for name in ("ground_dc", "ground_ripple"):
         text = os.environ.get(f"SIGNOFF_{name.upper()}", "0")
         try:
-            settings[name] = float(text)
+            value = float(text)
         except ValueError:
             raise MeasureError(f"SIGNOFF_{name.upper()} {text!r} is not a number") from None
-    lines += [f".param qhigh={1 if q35 else 0}", ".param vdd0={vdd}"]
-    lines += [f".param {name}={number(value)}" for name, value in settings.items()]
-    return lines
+        if not math.isfinite(value):
+            raise MeasureError(f"SIGNOFF_{name.upper()} {text!r} is not finite")
+        settings[name] = value
+    return settings
 
 
 def number(value):
