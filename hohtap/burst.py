@@ -143,15 +143,20 @@ def pwl_lines(f):
     return spice_pwl_lines("vburst", "vburst", time, value, digits=6)
 
 
-def run_burst(folder, includes, f, devices):
+def run_burst(folder, includes, f, devices=(), step=None):
+    """The burst transient: taps, v1 of every section and the drain and source nodes of the given devices.
+
+    step defaults to SAMPLES_PER_CYCLE points a cycle of f.
+    """
     taps = [f"vtap{k}" for k in range(1, SECTIONS + 1)]
     inner = [f"xdut.xs{k}.v1" for k in range(1, SECTIONS + 1)]
     nodes = taps + inner
-    nodes += [node for _, drain, source in devices for node in (drain, source) if node not in nodes]
+    nodes += [node for _, drain, source in devices for node in (drain, source)]
     nodes = list(dict.fromkeys(nodes))
+    step = 1 / (SAMPLES_PER_CYCLE * f) if step is None else step
     time, vectors = run_transient(folder, "burst", f"hohtap shaped burst at {number(f)} Hz",
                                   [*includes, "vsig vsig vburst dc {vcm}", *pwl_lines(f)],
-                                  [f"v({node})" for node in nodes], 1 / (SAMPLES_PER_CYCLE * f), burst_stop(f))
+                                  [f"v({node})" for node in nodes], step, burst_stop(f))
     v2 = np.array(require(vectors, taps, "burst.data"))
     v1 = np.array(require(vectors, inner, "burst.data"))
     return time, v1, v2, vectors
