@@ -26,9 +26,9 @@ xstart vdd inp out vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 ad=0.15 as=0.15 pd=
 * w5 keeps the gate capacitance small, because the mirror's pole adds phase that raises q most
 * at ff_hot and at the high tap currents; l16 keeps its output conductance, and so the dc shift
 * under large swings, low; each side is a self-cascode, because a plain mirror's gain follows vdd - vsg - vout
-xmd mir_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmd mir_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmdc mir mir mir_x vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 32 times denser, so mir_x sits a few u_t under vdd; l=2 for output resistance
-xmo out_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmo out_x mir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmoc out mir out_x vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xmdc
 
 .ends hohtap_ota_wide

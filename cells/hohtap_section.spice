@@ -7,18 +7,18 @@ xa3 v1 vout d1p d1n tailq vss hohtap_ota_narrow
 xa2 v1 vout vout m2 d2p d2n tail2 vdd vss hohtap_ota_wide
 
 * bias group
-* every device is one unstacked nfet_01v8_lvt at l 20 and w near 7.1, one model bin, each with its
+* every device is one unstacked nfet_01v8_lvt at l 20 and w of 7.05 to 7.9, one model bin, each with its
 * source on the section's own vss, so the ratio of the q current to the tau currents is geometry alone;
 * equal widths matter too, because the kit's corner shift of vth falls with w
 * tau2 = 3 tau1 needs gq/g1 = 1.13 for q 2.8
-xtau1_1 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ a1 tail, six units for q sigma
-xtau1_2 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xtau1_3 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xtau1_4 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xtau1_5 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xtau1_6 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xtau2_1 bias2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ a2 tail, a third of a1
-xtau2_2 bias2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xtau1_1 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21 $ a1 tail, six units for q sigma
+xtau1_2 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21
+xtau1_3 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21
+xtau1_4 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21
+xtau1_5 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21
+xtau1_6 bias1 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21
+xtau2_1 bias2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21 $ a2 tail, a third of a1
+xtau2_2 bias2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21
 xqc_1 biasq vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ q current in both modes
 xqc_2 biasq vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xqa biasq vtau sourcea vss sky130_fd_pr__nfet_01v8_lvt w=7.05 l=20 ad=2.04 as=2.04 pd=14.68 ps=14.68 $ with xqc, q 2.8

@@ -3,13 +3,13 @@ array set size {
     pair        {20 2 2}
     diode       {20 2 2}
     equaliser   {10 4}
-    mirror      {5 16}
+    mirror      {10 16}
     selfcascode {20 2 2}
     narrow      {10 2}
     start       {0.5 4}
-    tap         {1.25 16}
-    tau1        {7.1 20}
-    tau2        {7.1 20}
+    tap         {2.5 16}
+    tau1        {7.31 20}
+    tau2        {7.31 20}
     qc          {7.1 20}
     qa          {7.05 20}
     qb          {7.9 20}
