@@ -47,7 +47,7 @@ xnarrow_cascode2 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=
 xnarrow_cascode3 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xnarrow_qc1 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
 xnarrow_qc2 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xnarrow_qa narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.05 l=20 ad=2.04 as=2.04 pd=14.68 ps=14.68
+xnarrow_qa narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.17 l=20 ad=2.08 as=2.08 pd=14.92 ps=14.92
 vnarrow narrow_out cm 0
 
 .control

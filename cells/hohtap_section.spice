@@ -21,8 +21,8 @@ xtau2_1 bias2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.
 xtau2_2 bias2 vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.21 ps=15.21
 xqc_1 biasq vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78 $ q current in both modes
 xqc_2 biasq vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xqa biasq vtau sourcea vss sky130_fd_pr__nfet_01v8_lvt w=7.05 l=20 ad=2.04 as=2.04 pd=14.68 ps=14.68 $ with xqc, q 2.8
-xqb biasq vtau sourceb vss sky130_fd_pr__nfet_01v8_lvt w=7.9 l=20 ad=2.29 as=2.29 pd=16.38 ps=16.38 $ with xqc, q 3.5 from 4% more q current than xqa
+xqa biasq vtau sourcea vss sky130_fd_pr__nfet_01v8_lvt w=7.17 l=20 ad=2.08 as=2.08 pd=14.92 ps=14.92 $ with xqc, q 2.8
+xqb biasq vtau sourceb vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=20 ad=2.38 as=2.38 pd=16.98 ps=16.98 $ with xqc, q 3.5 from 4% more q current than xqa
 
 * q mode
 * qmode low selects xqa and high selects xqb; a pair of same-bin devices differing by 4% sets the step,
