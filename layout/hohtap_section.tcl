@@ -17,7 +17,7 @@ array set size {
     switch      {1 0.5}
     invertp     {0.42 1}
     invertn     {0.42 1}
-    cascode     {10 4}
+    cascode     {0.5 12}
     cap         {55 55}
 }
 
@@ -353,9 +353,20 @@ set bias_rows {
 set mode_group [list {switcha switch} 1.0 {switchb switch} 1.0 {invertn invertn} $group_gap {invertp invertp}]
 set amplifier_row [list \
     {dp1 diode} {mp1 pair} {mn1 pair} {dn1 diode} {mp3 narrow} {mn3 narrow} {start1 start} {start2 start} $group_gap \
-    {ep1 equaliser} $native_gap {en1 equaliser} $native_gap {cas1 cascode} $native_gap {casq cascode} $native_gap \
-    {cas2 cascode} $native_gap {en2 equaliser} $native_gap {ep2 equaliser} \
+    {ep1 equaliser} $native_gap {en1 equaliser} $native_gap {en2 equaliser} $native_gap {ep2 equaliser} \
     $group_gap {dp2 diode} {mp2 pair} {mn2 pair} {dn2 diode}]
+
+# cascode units in two abutted rows, the upper one set in by half a unit
+proc natives {names} {
+    set items {}
+    foreach name $names {
+        if {[llength $items]} {lappend items $::native_gap}
+        lappend items [list $name cascode]
+    }
+    return $items
+}
+set cascode_lower [natives {cas1_1 cas1_2 cas1_3 cas1_4 cas1_5 cas1_6}]
+set cascode_upper [natives {casq_1 casq_2 casq_3 cas2_1 cas2_2}]
 set mirror_row [list \
     {mdc1 selfcascode} {md1 mirror} {mo1 mirror} {moc1 selfcascode} $group_gap \
     {mdc2 selfcascode} {md2 mirror} {mo2 mirror} {moc2 selfcascode} {tap tap}]
@@ -393,13 +404,18 @@ set base [expr {$y1 + [row_height $row1]}]
 channel 2 $base $middle_tracks
 set y2 [expr {$base + $bias_channel}]
 place_row 2 $bias_left $y2 centre [lindex $bias_rows 2]
-set y3 [channel 3 [expr {$y2 + [row_height [lindex $bias_rows 2]]}] {bias1 bias2 biasq vtau vin tail1 tailq tail2}]
-place_row 3 [expr {$centre - [row_width $amplifier_row] / 2.0}] $y3 bottom $amplifier_row
-set y4 [channel 4 [expr {$y3 + [row_height $amplifier_row]}] {d1p d1n d2p d2n v1 vout mir1 mir2 vdd}]
-place_row 4 [expr {$centre - [row_width $mirror_row] / 2.0}] $y4 bottom $mirror_row
-set y5 [expr {$y4 + [row_height $mirror_row]}]
-set track(5,vdd) $y5
-set height [expr {max([channel 5 $y5 {mir1 mir2 iout}], $cap_height)}]
+set y3 [channel 3 [expr {$y2 + [row_height [lindex $bias_rows 2]]}] {bias1 vtau tail1}]
+set cascode_left [expr {$centre - [row_width $cascode_lower] / 2.0}]
+place_row 3 $cascode_left $y3 bottom $cascode_lower
+set y4 [expr {$y3 + [row_height $cascode_lower]}]
+place_row 4 [expr {$cascode_left + ([frame_width cascode] + $native_gap) / 2.0}] $y4 bottom $cascode_upper
+set y5 [channel 5 [expr {$y4 + [row_height $cascode_upper]}] {bias2 biasq vtau tail2 tailq tail1 vin}]
+place_row 5 [expr {$centre - [row_width $amplifier_row] / 2.0}] $y5 bottom $amplifier_row
+set y6 [channel 6 [expr {$y5 + [row_height $amplifier_row]}] {d1p d1n d2p d2n v1 vout mir1 mir2 vdd}]
+place_row 6 [expr {$centre - [row_width $mirror_row] / 2.0}] $y6 bottom $mirror_row
+set y7 [expr {$y6 + [row_height $mirror_row]}]
+set track(7,vdd) $y7
+set height [expr {max([channel 7 $y7 {mir1 mir2 iout}], $cap_height)}]
 
 # capacitors over the amplifiers, top plates facing the gap between them
 set cap_bottom [expr {$height - $cap_height}]
@@ -480,9 +496,6 @@ foreach {name side end net} {
     start2 L top vdd    start2 G top v1     start2 R top vout
     ep1 L top d1p       ep1 G top v1        ep1 R top mir1
     en1 L top d1n       en1 G top v1
-    cas1 L bottom bias1 cas1 G bottom vtau  cas1 R bottom tail1
-    casq L bottom biasq casq G bottom vtau  casq R bottom tailq
-    cas2 L bottom bias2 cas2 G bottom vtau  cas2 R bottom tail2
     en2 G top vout      en2 R top d2n
     ep2 L top mir2      ep2 G top vout      ep2 R top d2p
     dp2 M bottom tail2  dn2 M bottom tail2
@@ -491,6 +504,21 @@ foreach {name side end net} {
 } {
     drop $name $side $end $net
 }
+
+# cascode units, the lower row dropping down and the upper row up
+foreach {units end} [list $cascode_lower bottom $cascode_upper top] {
+    foreach item $units {
+        if {[string is double $item]} continue
+        set name [lindex $item 0]
+        set stack [dict get {cas1 1 cas2 2 casq q} [lindex [split $name _] 0]]
+        drop $name L $end bias$stack
+        drop $name G $end vtau
+        drop $name R $end tail$stack
+    }
+}
+# a1's tail up to the amplifiers' channel
+set x [expr {$cascode_left - $pitch}]
+riser $x tail1 {3 5}
 
 # mirror row, self-cascodes in two fingers with the outer strips on the source's net
 foreach name {mdc1 moc1 mdc2 moc2} {
@@ -520,28 +548,26 @@ foreach {name side end net} {
 
 # supply to the amplifier row, through the gap between the mirrors
 set x [expr {[lindex $origin(moc1) 0] + [lindex $frame(selfcascode) 2] + $group_gap / 2.0}]
-drop_at $x $track(4,vdd) 5 vdd
-lappend reach(4,vdd) $x
+drop_at $x $track(6,vdd) 7 vdd
+lappend reach(6,vdd) $x
 
 # risers: the bias nets on the left, vss on both outer edges where the capacitors' bottom plates
 # come down, and vdd for the inverter on the right
 set x [expr {$plate_edge + $pitch}]
 foreach net $riser_nets {
-    riser $x $net {1 2 3}
+    riser $x $net [dict get {bias1 {1 2 3} bias2 {1 2 5} biasq {1 2 5} vtau {1 2 3 5}} $net]
     set x [expr {$x + $pitch}]
 }
 set plate_right [expr {$width - $plate_edge}]
 set supply_right [expr {$plate_right - 2 * $pitch}]
 set ring_top [expr {[lindex $origin(dummy_2l) 1] + [lindex $frame(dummy) 1]}]
-riser $plate_edge vss {0 1 2} [expr {$ring_top - $track(2,vss)}]
-riser $plate_right vss {0 2} 0.7
-riser $supply_right vdd {2 5}
+# the bottom plates' vss vias just inside the capacitors' lower edge
+set plate_via [expr {max($track(2,vss) + 0.7, $cap_bottom + 1.0)}]
+riser $plate_edge vss {0 1 2} [expr {max($ring_top, $plate_via) - $track(2,vss)}]
+riser $plate_right vss {0 2} [expr {$plate_via - $track(2,vss)}]
+riser $supply_right vdd {2 7}
 foreach x [list $plate_edge $plate_right] {
-    set y [expr {$track(2,vss) + 0.7}]
-    if {$y < $cap_bottom + 0.5} {
-        error "the bottom plates' vss via at y = $y lies under the capacitors' edge"
-    }
-    paint_via via2 $x $y
+    paint_via via2 $x $plate_via
 }
 
 # the bias rows' guard rings reach the vss riser at their left dummies
@@ -560,16 +586,16 @@ foreach {name net flip} {c1 v1 -1 c2 vout 1} {
     lassign $terminal(cap,plate) px1 py1 px2 py2
     set edge [expr {$ox + $flip * $px1}]
     set x [expr {$centre + $flip * 0.7}]
-    set ty $track(4,$net)
+    set ty $track(6,$net)
     hwire metal4 $edge $x [expr {$ty + 1.2}] 0.5
     paint_via via3 $x [expr {$ty + 1.2}]
     vwire metal3 $x [expr {$ty + 0.6}] [expr {$ty + 1.2}] 0.5
     paint_via via2 $x [expr {$ty + 0.6}]
-    drop_at $x [expr {$ty + 0.6}] 4 $net via2
+    drop_at $x [expr {$ty + 0.6}] 6 $net via2
 }
 
 # tracks and rails, the ports' tracks run to the edge
-set edges {3,vin left 3,vtau left 2,qmode right 4,vout right 5,iout right 0,vss both 5,vdd both}
+set edges {5,vin left 5,vtau left 2,qmode right 6,vout right 7,iout right 0,vss both 7,vdd both}
 foreach key [array names reach] {
     lassign [split $key ,] channel net
     set xs [lsort -real $reach($key)]
@@ -620,8 +646,8 @@ foreach first $runs {
 # guard rings to the rails
 foreach name {mdc1 md1 mo1 moc1 mdc2 md2 mo2 moc2} {
     lassign $origin($name) x y
-    if {abs($y + [lindex $frame($roleof($name)) 3] - $y5) < $grid} {
-        paint_via viali $x $y5
+    if {abs($y + [lindex $frame($roleof($name)) 3] - $y7) < $grid} {
+        paint_via viali $x $y7
     }
 }
 

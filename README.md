@@ -325,15 +325,18 @@ low.
 
 The section is drawn by a Magic script, layout/hohtap_section.tcl, from the
 kit's device generators, and `make layout` writes
-build/layout/hohtap_section.gds. It measures 118.2 um by 69.2 um (8182 um2).
-The two MIM capacitors (55 um by 55 um) face each other across a 4.5 um gap
-where their top plates come down to the wiring, and cover the mirror and
-amplifier rows and the upper two bias rows. The devices stand in five rows.
+build/layout/hohtap_section.gds. It measures 118.2 um by 81.1 um (9586 um2).
+The two MIM capacitors (55 um by 55 um) set the width. They face each other
+across a 4.5 um gap where their top plates come down to the wiring, and cover
+the mirror, amplifier and cascode rows and the upper bias row. The devices
+stand in seven rows.
 
 | row | devices, left to right |
 |---|---|
 | mirrors (top) | A1's mirror (xmdc, xmd, xmo, xmoc), A2's mirror in the same order, tap copy |
-| amplifiers | A1's diode, pair and diode (two fingers each), A3's pair, both start-up clamps, the seven natives (A1's equalisers, the cascodes of tau1, Q and tau2, A2's equalisers), A2's diode, pair and diode |
+| amplifiers | A1's diode, pair and diode (two fingers each), A3's pair, both start-up clamps, the four equalisers (A1's xep and xen, A2's xen and xep), A2's diode, pair and diode |
+| cascodes, upper | xcasq_1 to xcasq_3, xcas2_1, xcas2_2, set in by half a unit |
+| cascodes, lower | xcas1_1 to xcas1_6 |
 | bias, upper | dummy, xtau1_5, xtau2_2, xqc_2, xtau1_6, dummy |
 | bias, middle | dummy, xtau1_3, xqa, xqb, xtau1_4, dummy, then the q-mode switches xswitcha and xswitchb and the inverter |
 | bias, lower | dummy, xtau1_1, xqc_1, xtau2_1, xtau1_2, dummy |
@@ -343,14 +346,21 @@ columns. Each of the tau1, tau2 and qc groups is point-symmetric about the
 middle of the centre row, and xqa and xqb, which are never on together,
 straddle that point. The three rows are placed at one pitch, so the centroid
 holds in both directions. The dummies at the row ends have the bias devices'
-width and a 4 um gate, with gate, source and drain on vss. The natives abut
-in one thick-oxide region, 0.1 um apart because their n tip implants need
-0.7 um of space. Neighbouring devices share their guard rings.
+width and a 4 um gate, with gate, source and drain on vss. The natives of a
+row stand 0.1 um apart because their n tip implants need 0.7 um of space.
+The eleven cascode units (W = 0.5 um, L = 12 um, about 13.6 um by 2.4 um
+each) form one block of two abutted rows in one thick-oxide region, the
+four equalisers a second one in the amplifier row. Neighbouring devices
+share their guard rings, across rows too in the cascode block.
 
 The wiring runs in metal1 tracks in the channels between the rows, reached
-from each device by metal2. The bias channels are joined by metal2 risers
-at the left edge. Metal3 and above are left to the capacitors, whose bottom
-plates are on vss and reach it at their outer edges.
+from each device by metal2. The lower cascode row drops into the channel
+over the upper bias row and the upper one into the channel under the
+amplifier row. The bias channels and both cascode channels are joined by
+metal2 risers at the left edge, and tail1 by one riser at the left end of
+the cascode block. Metal3 and above are left to the capacitors, whose bottom
+plates are on vss and reach it at their outer edges, where the vss risers
+run up past the capacitors' lower edge.
 
 | port | track |
 |---|---|
@@ -386,19 +396,20 @@ second-order fit of vout over vin gives Q and fn.
 
 | corner | position | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
 |---|---|---|---|---|---|
-| tt | 1 | 2.868 | 2.835 | 3893 | 4089 |
-| tt | 8 | 2.779 | 2.761 | 509 | 534 |
-| ss_cold | 1 | 2.803 | 2.770 | 3469 | 3625 |
-| ss_cold | 8 | 2.758 | 2.740 | 453 | 473 |
-| ff_hot | 1 | 2.956 | 2.921 | 4419 | 4670 |
-| ff_hot | 8 | 2.801 | 2.772 | 581 | 614 |
+| tt | 1 | 2.678 | 2.658 | 3888 | 4083 |
+| tt | 8 | 2.535 | 2.527 | 506 | 531 |
+| ss_cold | 1 | 2.579 | 2.556 | 3469 | 3625 |
+| ss_cold | 8 | 2.476 | 2.466 | 453 | 473 |
+| ff_hot | 1 | 2.814 | 2.798 | 4384 | 4632 |
+| ff_hot | 8 | 2.600 | 2.586 | 569 | 601 |
 
 The extracted figures come from `signoff run signoff/hohtap_section.toml`,
 which ends in SIGNOFF PASS (DRC clean in KLayout's and Magic's rules, LVS
-matched, 46 devices and 7 ports), the schematic ones from
+matched, 54 devices and 7 ports), the schematic ones from
 `signoff sim signoff/hohtap_section.toml section --schematic`. Every value
-lies within the 2.38 to 3.22 of the section_q row. The layout raises Q by
-0.02 to 0.035 and lowers fn by about 5%, mostly through the 0.29 pF that
+lies within the 2.38 to 3.22 of the section_q row; the lowest, 2.476 at
+ss_cold and position 8, is 0.10 above the floor. The layout raises Q by
+0.008 to 0.023 and lowers fn by 4 to 5.5%, mostly through the 0.29 pF that
 the extraction adds from each capacitor's top plate to vss.
 
 The layout fault (tests/faults/q_stack_wrong_track.patch) drops the drain of
