@@ -9,38 +9,38 @@ hohtap loop: phase margin of the negative-feedback loops
 vfol_supply fol_vdd 0 {vdd}
 vfol_in fol_inp 0 {fol_vcm}
 ifol_bias fol_vdd fol_vtau {fol_itau}
-xfol_replica_cascode fol_vtau fol_vtau fol_replica 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_replica fol_replica fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_replica_cascode fol_vtau fol_vtau fol_replica 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_replica fol_replica fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
 
 xfol_ota fol_inp fol_inn fol_out fol_mir fol_drainp fol_drainn fol_tail fol_vdd 0 hohtap_ota_wide
-xfol_cascode1 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_cascode2 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_cascode3 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_cascode4 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_cascode5 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_cascode6 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_tail1 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_tail2 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_tail3 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_tail4 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_tail5 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_tail6 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_cascode1 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_cascode2 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_cascode3 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_cascode4 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_cascode5 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_cascode6 fol_tail fol_vtau fol_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_tail1 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_tail2 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_tail3 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_tail4 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_tail5 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_tail6 fol_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
 xfol_cap fol_out 0 sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5
 
 * next section input as the load
 xfol_next fol_out fol_next_out fol_next_out fol_next_mir fol_next_drainp fol_next_drainn fol_next_tail fol_vdd 0 hohtap_ota_wide
-xfol_next_cascode1 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_next_cascode2 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_next_cascode3 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_next_cascode4 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_next_cascode5 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_next_cascode6 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xfol_next_tail1 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_next_tail2 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_next_tail3 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_next_tail4 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_next_tail5 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xfol_next_tail6 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_next_cascode1 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_next_cascode2 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_next_cascode3 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_next_cascode4 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_next_cascode5 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_next_cascode6 fol_next_tail fol_vtau fol_next_bias 0 sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xfol_next_tail1 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_next_tail2 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_next_tail3 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_next_tail4 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_next_tail5 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xfol_next_tail6 fol_next_bias fol_vtau 0 0 sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
 xfol_next_cap fol_next_out 0 sky130_fd_pr__cap_mim_m3_1 w=56.5 l=56.5
 
 * series injection into the gate side, dc path closed through the source

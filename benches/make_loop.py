@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "hohtap_bias.spice"
 OUT = ROOT / "benches" / "loop_lineend.spi"
 TAPS = 8
-GROUP = "sky130_fd_pr__nfet_01v8_lvt w=87.6 l=20 ad=25.4 as=25.4 pd=175.8 ps=175.8"
-CASCODE = "sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58"
+GROUP = "sky130_fd_pr__nfet_01v8_lvt w=87.6 l=10 ad=25.4 as=25.4 pd=175.8 ps=175.8"
+CASCODE = "sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78"
 CASCODES = 11
 
 

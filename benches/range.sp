@@ -11,43 +11,43 @@ vcommon cm 0 {vcm}
 
 * tau bias from a unit replica under its native cascode, as in the bias block
 ibias vdd vtau {ibench}
-xreplica_cascode vtau vtau replica vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xreplica replica vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xreplica_cascode vtau vtau replica vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xreplica replica vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
 
 * differential input on both positive inputs
 vdiff inp cm 0
 
 * wide ota with a1's tail, output held at the common mode
 xwide inp cm wide_out wide_mir wide_drainp wide_drainn wide_tail vdd vss hohtap_ota_wide
-xwide_cascode1 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xwide_cascode2 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xwide_cascode3 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xwide_cascode4 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xwide_cascode5 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xwide_cascode6 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xwide_tail1 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xwide_tail2 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xwide_tail3 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xwide_tail4 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xwide_tail5 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xwide_tail6 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xwide_cascode1 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xwide_cascode2 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xwide_cascode3 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xwide_cascode4 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xwide_cascode5 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xwide_cascode6 wide_tail vtau wide_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xwide_tail1 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xwide_tail2 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xwide_tail3 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xwide_tail4 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xwide_tail5 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xwide_tail6 wide_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
 vwide wide_out cm 0
 
 * narrow ota with the q 2.8 stack, on the drains of a wide ota whose tail is off
 xhost cm cm narrow_out host_mir narrow_drainp narrow_drainn host_tail vdd vss hohtap_ota_wide
-xhost_off1 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xhost_off2 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xhost_off3 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xhost_off4 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xhost_off5 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
-xhost_off6 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xhost_off1 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xhost_off2 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xhost_off3 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xhost_off4 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xhost_off5 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xhost_off6 host_tail vss vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
 xnarrow inp cm narrow_drainp narrow_drainn narrow_tail vss hohtap_ota_narrow
-xnarrow_cascode1 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnarrow_cascode2 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnarrow_cascode3 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnarrow_qc1 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xnarrow_qc2 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=20 ad=2.06 as=2.06 pd=14.78 ps=14.78
-xnarrow_qa narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.17 l=20 ad=2.08 as=2.08 pd=14.92 ps=14.92
+xnarrow_cascode1 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xnarrow_cascode2 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xnarrow_cascode3 narrow_tail vtau narrow_bias vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xnarrow_qc1 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=10 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xnarrow_qc2 narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.1 l=10 ad=2.06 as=2.06 pd=14.78 ps=14.78
+xnarrow_qa narrow_bias vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.17 l=10 ad=2.08 as=2.08 pd=14.92 ps=14.92
 vnarrow narrow_out cm 0
 
 .control

@@ -14,8 +14,8 @@ vground vss 0 0
 
 * bias as at a line end: a ptat current into one tau unit under the section's native cascode
 btau vdd vtau i = {itau1} * (temper + 273.15) / 300.15 * pow(8, -({position} - 1) / 7)
-xcascode vtau vtau unit vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xunit unit vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2
+xcascode vtau vtau unit vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xunit unit vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
 
 * q mode low, from the host's 1 kohm driver
 rqmode qmode vss 1k

@@ -5,18 +5,18 @@
 
 * line end 8, fed by ibias
 * xend8 alone sets every tap current against ibias: a tau unit (7.31/20) carries ibias / 6.29 at vtau8
-xend8_1 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=20 ad=2.22 as=2.22 pd=15.91 ps=15.91 $ six at 1.05 units carry ibias at the tap-8 density
-xend8_2 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=20 ad=2.22 as=2.22 pd=15.91 ps=15.91
-xend8_3 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=20 ad=2.22 as=2.22 pd=15.91 ps=15.91
-xend8_4 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=20 ad=2.22 as=2.22 pd=15.91 ps=15.91
-xend8_5 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=20 ad=2.22 as=2.22 pd=15.91 ps=15.91
-xend8_6 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=20 ad=2.22 as=2.22 pd=15.91 ps=15.91
-xend8_cascode_1 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the section's cascode unit, one for each unit below
-xend8_cascode_2 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xend8_cascode_3 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xend8_cascode_4 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xend8_cascode_5 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xend8_cascode_6 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xend8_1 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=10 ad=2.22 as=2.22 pd=15.91 ps=15.91 $ six at 1.05 units carry ibias at the tap-8 density
+xend8_2 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=10 ad=2.22 as=2.22 pd=15.91 ps=15.91
+xend8_3 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=10 ad=2.22 as=2.22 pd=15.91 ps=15.91
+xend8_4 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=10 ad=2.22 as=2.22 pd=15.91 ps=15.91
+xend8_5 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=10 ad=2.22 as=2.22 pd=15.91 ps=15.91
+xend8_6 drain8 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.66 l=10 ad=2.22 as=2.22 pd=15.91 ps=15.91
+xend8_cascode_1 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the section's cascode unit, one for each unit below
+xend8_cascode_2 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xend8_cascode_3 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xend8_cascode_4 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xend8_cascode_5 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xend8_cascode_6 ibias vtau8 drain8 vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xinvert8 sink ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ high-vt so ibias sits 0.8 to 0.9 v under vdd, inside the host's compliance
 xsinkdiode sink sink vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit inside the loop, small so its pole sits far above the crossover
 xsink1 vtau8 sink vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4 units sink the line current for 1/4 of it in xinvert8
@@ -32,8 +32,8 @@ xcomp8 ibias comp8 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf, dominant pole
 xzero8 comp8 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=16 ad=1.65 as=1.65 pd=11.98 ps=11.98 $ 1.4 mirror units at vds = 0, about 17 mohm, zero near 3 khz
 
 * copy of line end 8
-xcopy copy vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ one tau unit, the geometry of line end 1
-xcopy_cascode mirror vtau8 copy vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the section's cascode unit
+xcopy copy vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ one tau unit, the geometry of line end 1
+xcopy_cascode mirror vtau8 copy vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the section's cascode unit
 
 * mirror 1 to 8
 * each side is a self-cascode, so the long devices of both sides sit at the same vds at every corner
@@ -57,10 +57,10 @@ xmirror7c sense1 mirror mirror_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 a
 xmirror8c sense1 mirror mirror_y vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1c
 
 * line end 1
-xend1 end1 vtau1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=20 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ one tau unit, 6.4 na at the tap-1 density
-xend1_cascode sense1 vtau1 end1 vss sky130_fd_pr__nfet_05v0_nvt w=0.5 l=12 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the section's cascode unit
+xend1 end1 vtau1 vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2 $ one tau unit, 6.4 na at the tap-1 density
+xend1_cascode sense1 vtau1 end1 vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ the section's cascode unit
 xfollow1 vdd sense1 vtau1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt and not native, so sense1 sits a vgs over vtau1 and xend1_cascode stays saturated at ff_hot
-xcomp1 sense1 comp1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf, dominant pole
+xcomp1 sense1 comp1 sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pf, dominant pole
 xzero1 comp1 vtau8 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pseudo-resistor at vds = 0, 9 mohm tracking i_tau8 / u_t
 
 * start-up

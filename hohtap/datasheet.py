@@ -26,9 +26,10 @@ PROGRAM = "python3 -m hohtap.datasheet"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 
 GROUPS = [
-    ("Large-signal stability", ["burst", "burst_vq_limits"]),
+    ("Large-signal stability", ["burst", "burst_samples", "burst_headroom"]),
     ("Tuning", ["fn_monotonic", "fn_first", "fn_last", "fn_first_ibias_limits", "fn_last_ibias_limits"]),
-    ("Q", ["q_mean", "q_mean_vq_limits", "q_sigma_s*", "q_section_s*", "section_q"]),
+    ("Q", ["q_mean", "q_sigma_s*", "q_section_s*", "section_q"]),
+    ("Host ground", ["ground_q", "ground_q_ripple", "ground_burst", "ground_burst_ripple"]),
     ("Linearity", ["thd"]),
     ("Noise", ["noise"]),
     ("Supply", ["supply", "supply_samples", "tap8_supply_shift", "tap8_supply_ripple"]),
@@ -40,14 +41,18 @@ OTHER_GROUP = "Other rows"
 
 LABELS = {
     "burst": "burst ripple at the taps, a burst at each section's fn",
-    "burst_vq_limits": "burst ripple with vq 0.2 mV below and above its setting",
+    "burst_samples": "burst ripple at the taps, a burst at section 1's fn, each sample",
+    "burst_headroom": "smallest drain-source voltage of the cascodes, bias units and equalisers of sections 1 to 3 in the section-1 burst",
+    "ground_q": "mean section Q with the host's ground 10 mV above and below vss",
+    "ground_q_ripple": "mean section Q with 10 mVpp at 1 MHz on the host's ground",
+    "ground_burst": "section-1 burst ripple with the host's ground 10 mV above and below vss",
+    "ground_burst_ripple": "section-1 burst ripple with 10 mVpp at 1 MHz on the host's ground",
     "fn_monotonic": "smallest fn(k)/fn(k+1) along the cascade, each sample",
     "fn_first": "fn of section 1, each sample",
     "fn_last": "fn of section 8, each sample",
     "fn_first_ibias_limits": "fn of section 1 with ibias 5% low and high, each sample",
     "fn_last_ibias_limits": "fn of section 8 with ibias 5% low and high, each sample",
     "q_mean": "mean section Q over the samples",
-    "q_mean_vq_limits": "mean section Q with vq 0.2 mV below and above its setting",
     "section_q": "Q of the drawn section alone, at the bias of sections 1 and 8",
     "thd": "THD at tap 1, 60 mVpp at fn of section 1",
     "noise": "noise at tap 8, 100 Hz to 10 kHz, rms",
@@ -576,7 +581,7 @@ def response_curve(run, description):
     axes[0].set_ylabel("vtap / vin (dB)", fontsize=8)
     axes[-1].legend(fontsize=6, ncol=2, loc="lower left")
     sources = sorted({netlist_source(folder) for folder in folders})
-    caption = (f"Gain from vin to every tap at {' and '.join(run.corners)}, nominal devices, vq at vss. "
+    caption = (f"Gain from vin to every tap at {' and '.join(run.corners)}, nominal devices, q mode low. "
                f"From ``{run.command}``, bench ac, run folders {run.folder}/spec/ac/CORNER ({'; '.join(sources)}).")
     return figure_bytes(figure, description), caption
 

@@ -8,16 +8,16 @@ array set size {
     narrow      {10 2}
     start       {0.5 4}
     tap         {2.5 16}
-    tau1        {7.31 20}
-    tau2        {7.31 20}
-    qc          {7.1 20}
-    qa          {7.05 20}
-    qb          {7.9 20}
+    tau1        {7.31 10}
+    tau2        {7.31 10}
+    qc          {7.1 10}
+    qa          {7.17 10}
+    qb          {8.2 10}
     dummy       {7.1 4}
     switch      {1 0.5}
     invertp     {0.42 1}
     invertn     {0.42 1}
-    cascode     {0.5 12}
+    cascode     {0.6 12}
     cap         {55 55}
 }
 
