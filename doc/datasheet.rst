@@ -15,7 +15,7 @@ Block diagram
 
 ::
 
-               vq (tied to vss for Q 2.8, a trim voltage otherwise)
+               qmode (logic low for Q 2.8, high for Q 3.5)
                 |              |                         |
     vin --->[ section 1 ]-->[ section 2 ]--> ... -->[ section 8 ]
                 |    |         |    |                    |    |
@@ -42,8 +42,8 @@ A section is the improved section of Improved Implementation of the Silicon
 Cochlea (section IV-E). The forward amplifiers A1 and A2 are
 source-degenerated wide-range OTAs with one diode per side. The feedback
 amplifier A3 is a plain narrow OTA whose drains join A1's, so that the two
-share A1's mirror. C1 and C2 are 6.6 pF MIM capacitors (cap_mim_m3_1). A2 runs
-at half of A1's current (tau2 = 2 tau1). The tap copy is one PMOS on the gate
+share A1's mirror. C1 and C2 are 6.05 pF MIM capacitors (cap_mim_m3_1). A2 runs
+at a third of A1's current (tau2 = 3 tau1). The tap copy is one PMOS on the gate
 of A2's mirror. A2's output current is proportional to the time derivative of
 the tap voltage, so every iout is a one-sided band-pass output.
 
@@ -67,7 +67,9 @@ Pins
      - 1.62 to 1.98 V, 0 to 70 C
    * - vss
      - ground
-     - the reference of vq
+     - hohtap's ground. The host's ground (the return of vin's source, of the
+       reference and of the qmode level) may sit 10 mV above or below it and
+       carry 10 mVpp at 1 MHz against it.
    * - vin
      - analog input
      - 1.14 V common mode (vcm) plus signal, from a source of 10 kOhm or less
@@ -77,12 +79,11 @@ Pins
        into the pin. The block holds the pin at least 0.75 V under vdd, so a
        host source that gives nothing while vdd is down and nothing within
        0.2 V of vdd serves.
-   * - vq
-     - analog input
-     - Tied to hohtap's own vss for Q 2.8, through at most 100 Ohm. A PTAT
-       voltage of VQ0 x T/300.15 K within 0.2 mV, measured against hohtap's
-       vss, trims Q, and VQ0 = -1.2 mV is the Q 3.5 setting. The pin sinks the
-       feedback bias current, 69 nA at tt.
+   * - qmode
+     - logic input
+     - 1.8 V CMOS level referred to the host's ground, from a driver of
+       1 kOhm or less: low for Q 2.8, high for Q 3.5. The pin draws only gate
+       current.
    * - vtap1 to vtap8
      - analog output
      - tap voltages, each loaded by the next section and at most 10 fF
@@ -103,19 +104,23 @@ reference moves fn1 and fn8 by about the same fraction. The rows
 fn_first_ibias_limits and fn_last_ibias_limits hold fn1 and fn8 at both ends
 of that tolerance.
 
-Q is set by geometry. The tails of A1 and A2 and the bias stack of A3 are one
-group of nfet_01v8_lvt devices in one model bin, each under the same native
-cascode on vtau, so the ratio of their currents gives Q 2.8 with vq at vss. A
-voltage on vq trims Q around that value. About 0.2 mV on vq moves the mean Q
-by 0.09 at tt, and the rows q_mean_vq_limits and burst_vq_limits hold at
-0.2 mV either side of the setting, so a vq line with 0.2 mV of ground drop is
-covered. The forward linear range is about twice the feedback range, well
+Q is set by geometry alone. The tails of A1 and A2 and the bias of A3 are
+twelve unstacked nfet_01v8_lvt units of L = 10 um and W of 7.1 to 8.2 um, in
+one model bin, each with its source on the section's own vss and under its
+own native cascode unit on vtau, so the ratio of their currents does not move
+over the corners. qmode selects one of two Q devices (7.17 um for Q 2.8,
+8.2 um for Q 3.5) beside two common units, through two nfet switches and an
+inverter in each section. No analog voltage sets Q, and the ground rows hold
+the mean Q and the section-1 burst with the host's ground 10 mV off vss and
+with 10 mVpp at 1 MHz on it. The forward linear range is about twice the feedback range, well
 above the 1.23 that the large-signal stability bound needs, so a Q above 2.63
 holds for large inputs.
 
 Both pair drains of every forward amplifier sit one native gate-source voltage
 under its output. The tap DC level therefore does not follow vdd, and a large
-swing barely shifts it.
+swing barely shifts it. A ripple on vdd reaches tap 8 with a gain of at most
+0.081 between 100 Hz and 10 kHz (ff_hot), so 20 mVpp of supply ripple gives
+about 1.6 mVpp at tap 8.
 
 Electrical characteristics
 --------------------------
@@ -156,8 +161,8 @@ Layout and area
 
 The section is drawn by a Magic script from the kit's device generators. The
 two MIM capacitors set its width and face each other across a 4.5 um gap,
-and the devices stand in five rows (mirrors, amplifiers and three bias rows),
-four of them under the capacitors. The bias group shares one centroid, in
+and the devices stand in rows of mirrors, amplifiers, native cascode units and
+three bias rows, most of them under the capacitors. The bias group shares one centroid, in
 three rows of four with a dummy at each row end, as the
 pseudoquad of Improved Implementation of the Silicon Cochlea (section IV-C)
 does for its bias transistors.
@@ -170,10 +175,10 @@ does for its bias transistors.
      - Area
      - Basis
    * - section
-     - 118.2 um x 69.2 um, 8182 um2
+     - 118.2 um x 81.8 um, 9646 um2
      - drawn, the bounding box of the GDS
    * - eight sections
-     - 65456 um2
+     - 77165 um2
      - eight times the drawn section, without the wiring between them
    * - bias block
      - not drawn
@@ -181,7 +186,7 @@ does for its bias transistors.
        MIM capacitors 2600 um2. Their sum, 7108 um2, is a lower estimate,
        because it leaves out 38 transistors and the wiring.
    * - cascade
-     - about 0.073 mm2
+     - about 0.084 mm2
      - estimate, the two lines above
 
 Changes from the original design
@@ -224,32 +229,29 @@ equalisers (below) remove the supply term of the offset. The only DC mismatch
 record of the tap 8 offset (twelve samples, 57.1 mV mean, 9.3 mV sigma) is of
 the first cut and was not rerun on this design.
 
-Q set by geometry, with vq at vss
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Q set by geometry, with a logic Q mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 In the original, Q follows a global voltage VQ on the source of the feedback
 bias transistor, tuned against ground (section IV-C). With this kit the law is
-exp(-VQ/(m U_T)) with m of 1.15 to 1.22, and the ratio of Q to tau current
-also depends on the current density. A PTAT VQ tracks U_T but not m, so Q left
-its window at the corners and fell along the cascade (Design failures, Q
-leaves its window at the corners with a PTAT VQ, and Q falls along the
-cascade). The first cut then needed a PTAT VQ of 4.2 mV within 0.2 mV, and
-with vq at vss section 1 came close to oscillation (Design review, Review of
-the first cut, finding 11). Q 2.8 is therefore set by the ratio of the bias
-devices, with vq tied to vss. A1's tail is two W7.07/L20 devices in
-parallel, A2's tail two W7.07/L10 in series and A3's stack two W7.88/L10 in
-series, all nfet_01v8_lvt in one model bin, each under the same native
-cascode on vtau. vq keeps the original's role as the source of A3's bias
-stack, so a small voltage on it trims Q, and VQ0 = -1.2 mV is the Q 3.5
-setting.
+exp(-VQ/(m U_T)) with m of 1.15 to 1.22, so a PTAT VQ left Q outside its
+window at the corners (Design failures, Q leaves its window at the corners
+with a PTAT VQ), and 1 mV between vq and vss moved the mean Q from 2.78 to
+3.32 (Design review, Review of the design as built, finding 18). Q is
+therefore set by the ratio of the bias units alone, every source on the
+section's own vss, and the Q-source control is a logic pin that swaps one Q
+device for a 14% wider one. Each unit is one unstacked device of one length,
+because series stacks and parallel devices, or devices of unequal width,
+drift apart over the corners (Design failures, Q rose over the corners with
+bias devices of unequal width).
 
 Unequal time constants
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The original's sections have equal time constants. In hohtap A2 runs at half
-of A1's current (tau2 = 2 tau1), so Q 2.8 needs gQ/g1 = 1.25 instead of 1.64.
-At the same current this lowers the first-order noise estimate from about
-665 uV to about 515 uV (Design review, finding 10).
+The original's sections have equal time constants. In hohtap A2 runs at a
+third of A1's current (tau2 = 3 tau1), so Q 2.8 needs gQ/g1 = 1.13 instead of
+1.64, which lowers the noise at the same supply current (Design review,
+findings 10 and 21).
 
 Drain equalisers
 ~~~~~~~~~~~~~~~~
@@ -277,8 +279,11 @@ the wide OTA at power-up).
 Native cascodes over the bias devices
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every tail and the Q stack sit under a native cascode on vtau, which holds each
-bias drain near 0.27 V whatever the pair's common mode. In the first cut the
+Every bias unit sits under its own native cascode unit (nfet_05v0_nvt,
+W0.6/L12) on vtau, which holds every bias drain near 0.11 V at ss_cold
+whatever the pair's common mode. The narrow, long unit leaves
+each tail cascode over 100 mV under the section-1 burst at ss_cold (Design
+records, Headroom under the burst). In the first cut the
 tail drains followed the common mode while the Q devices did not, and Q fell
 from 3.38 at section 1 to 2.38 at section 8 (Design review, Review of the
 first cut, finding 10). Every replica of the tau device in the bias block sits under the same cascode, so
@@ -288,12 +293,15 @@ failures, Tap current against ibias moved with the corner).
 Self-cascode mirrors
 ~~~~~~~~~~~~~~~~~~~~
 
-Each side of a wide OTA's pfet_01v8_lvt mirror is a self-cascode, a W5/L16
-device with a W5/L0.5 device on its drain side. The plain mirror's gain
+Each side of a wide OTA's pfet_01v8_lvt mirror is a self-cascode, a W10/L16
+device with a W20/L2 device on its drain side. The W20/L2 devices raise the
+output resistance, which cut the DC shift of tap 3 under the section-1 burst
+by about a quarter, and W10 lowers the mirror's mismatch by a factor of 1.4 against W5 (Design
+records, Burst over mismatch). The plain mirror's gain
 error of 0.7 to 3.2%, from the drain voltage difference between its sides, was the largest cause of
 the DC shift under a burst. L16 keeps the output conductance, and so the shift,
-low (Design failures, DC shift against the mirror length). W5 keeps the
-mirror's gate capacitance small, because its pole adds phase that raises Q
+low (Design failures, DC shift against the mirror length). W10 keeps the
+mirror's gate capacitance small enough, because its pole adds phase that raises Q
 most at ff_hot and at the high tap currents (Design failures, Q tilted by the
 mirror pole). The bias block's 1:8 mirror is a self-cascode for the same
 reason, of high-vt pfet_01v8 so that both of its sides sit within 5 mV at
@@ -328,18 +336,16 @@ Capacitance and device sizes
 
 The original uses capacitors of about 1 pF (section II-B) and 6 um x 6 um
 devices with 12 um x 12 um bias transistors (section V). Noise power at a fixed
-fn and Q falls as the capacitance, so hohtap uses 6.6 pF MIM capacitors, and
-the extraction adds about 0.35 pF of wiring to each. The bias devices have
-71 to 141 um2 of gate each, two in series where a tail or stack needs less
-current, and the mirror devices 80 um2. The mirrors stay under the 140 um2
-that the plan's sizing for the sigma of Q asked for (Design review, finding
-6), because a larger mirror raised Q through its pole. The sigma rows in the
-table hold the result.
+fn and Q falls as the capacitance, so hohtap uses 6.05 pF MIM capacitors, and
+the extraction adds about 0.3 pF of wiring to each. The bias units have 71 to
+82 um2 of gate each, 880 um2 in a section, and the mirror devices 160 um2. A
+larger mirror raised Q through its pole. The sigma rows in the table hold the
+result.
 
 Tap current copy
 ~~~~~~~~~~~~~~~~
 
 The tap copy is the original's scaled unidirectional copy (section IV-D), a
-pfet_01v8_lvt of a quarter of the mirror width at the mirror length, with its
+pfet_01v8_lvt of a quarter of the mirror width (W2.5) at the mirror length, with its
 source on vdd. There is no tilted sink line, and the scale is the same at
 every tap.

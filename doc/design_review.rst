@@ -203,3 +203,71 @@ open as stated. No limit of the specification was eased.
        model_fn_last; ``tests/test_model.py`` recovers known parameters
        from synthetic block runs and checks the compiled model against
        its equations
+
+Review of the design as built
+-----------------------------
+
+With every part of the specification built, the design was reviewed again by
+reading its netlists, layout script, model flow and sign-off run folders,
+with short runs on copies. The second design of the section answers its
+findings as listed. Findings 17 and 19 remain open rows in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The burst row held on nominal devices only: 8 of 36 fixed-seed
+       samples of the section-1 burst left more than 1 mVpp, up to
+       2.79 mVpp at ff_hot. The DC shift that sections 1 to 3 build up
+       under the swing, larger with a die's mirror and source-diode
+       mismatch, is released at the burst's end and rings tap 8.
+     - blocks use
+     - Mirrors of twice the width self-cascoded by W20/L2 devices, a lower
+       mean Q and the headroom of finding 19. Three recorded attempts cut
+       the worst of 12 samples at ff_hot from 2.78 to 1.67 mVpp
+       (schematic). Over 40 samples on the extracted sections 10, 7 and 12
+       still exceed 1 mVpp at tt, ss_cold and ff_hot, the worst 2.44 mVpp
+       (sign-off run; see the design records).
+     - row burst_samples (40 samples, section 1, every corner), listed in
+       signoff/pending
+   * - 18
+     - Q followed the voltage between vq and vss exponentially: 1 mV below
+       vss raised the mean Q from 2.78 to 3.32.
+     - blocks use
+     - Every Q source on the section's own vss. qmode is a logic pin that
+       selects one of two same-bin Q devices, so no analog voltage sets Q.
+     - ground bench: rows ground_q, ground_q_ripple, ground_burst and
+       ground_burst_ripple; fault tests/faults/q_mode_switch_swapped.patch
+       (row q_section_s1)
+   * - 19
+     - No headroom at ss_cold under the rated swing: the A1 tail cascode
+       fell to 14 mV and A1's mirror-side equaliser to 21 mV during the
+       section-1 burst.
+     - costs margin
+     - One native cascode unit (W0.6/L12) over each bias unit lowers and
+       equalises the bias drains, so every tail cascode keeps over 100 mV.
+       The equaliser is not mended, because it shares too little voltage
+       with the pair device under it.
+     - row burst_headroom (ss_cold, section-1 burst), listed in
+       signoff/pending
+   * - 20
+     - The model row sees small signals only, and the model bench reads
+       each section's lags at the transistor cascade's fn.
+     - costs trust
+     - Not changed in this design.
+     - none yet; noted in the closing record of the README
+   * - 21
+     - The noise row's out-of-reach analysis assumed a uniform scaling of
+       C. A trial with r = tau2/tau1 = 3, unstacked bias devices,
+       capacitance by position and a Q taper reached 494 uV at ff_hot.
+     - the open row
+     - r = 3, every bias device an unstacked unit of one length, the lower
+       mean Q. Capacitance by position is not yet built.
+     - noise row (attempt 4 in the design records), listed in
+       signoff/pending

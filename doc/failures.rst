@@ -513,3 +513,126 @@ Fix
    no longer loads vout with the next section. Every tap's peak then
    agreed within 0.05 dB and every section's Q within 0.7% at tt, ss_cold
    and ff_hot (model bench, extracted section).
+
+Q rose over the corners with bias devices of unequal width
+-----------------------------------------------------------
+
+Symptom
+   The first sizing of the second design (A1's tail one W35.5/L20 device,
+   A2's one W11.83, the Q devices W11.2, W7.1 and W7.83, all at L = 20)
+   gave a mean Q of 2.67, 2.85 and 3.04 at ss_cold, tt and ff_hot
+   (schematic), and the Q-to-tau1 current ratio moved 1.9% over the
+   corners though every device was in one bin at one length.
+
+Cause
+   The kit shifts the threshold at the process corners by a factor of
+   (0.983 + 0.017 x 7 um / W), so at ss and ff (19 mV of shift) a W35.5
+   device drifts about 0.25 mV against a W7.1 one.
+
+Fix
+   Every bias device is a repeated unit of nearly one width (7.1 to 8.2 um).
+   The same ratio then moved 0.1% and the mean Q 2.87, 2.91 and 2.97.
+
+A Q 3.5 step below the bin
+--------------------------
+
+Symptom
+   The Q 3.5 mode needs about 4% more Q current. A switched device of 4%
+   of the Q units would be under 1 um wide, outside the bin of the other
+   bias devices.
+
+Cause
+   The bin of nfet_01v8_lvt that the bias group uses starts at W = 7 um.
+
+Fix
+   Two Q devices of 7.17 and 8.2 um, each on its own switch, take turns
+   beside two common units, and an inverter in each section drives the
+   switch of the Q 2.8 device.
+
+Section bench rejected its served position
+------------------------------------------
+
+Symptom
+   signoff stopped with "the deck of bench section never uses {served}",
+   and ngspice stopped on braces nested inside a .param expression.
+
+Cause
+   served was read only inside another .param expression, and ngspice does
+   not accept braces within one.
+
+Fix
+   position = {served == 1 ? first_position : last_position}, with the
+   positions in the configuration's own include.
+
+A W20 self-cascode made the mirror row too tall
+-----------------------------------------------
+
+Symptom
+   make layout stopped with "the bottom plates' vss via ... lies under the
+   capacitors' edge" after the self-cascodes went from W5/L0.5 to W20/L2.
+
+Cause
+   A single W20 finger made the mirror row 20 um tall and pushed the
+   capacitors up.
+
+Fix
+   Each self-cascode is drawn in two W10 fingers with the outer strips on
+   the source.
+
+Equaliser sizes traded the equaliser's headroom for the pair's
+----------------------------------------------------------------
+
+Symptom
+   Longer equalisers raised the A1 mirror-side equaliser's smallest vds at
+   ss_cold from 15 to 59 mV (W2/L8) and 100 mV (W1/L8), but the pair device
+   under it fell to 5 and 1 mV and the burst rose to 1.07 and 2.46 mVpp.
+
+Cause
+   The equaliser and the pair device share the voltage from the mirror's
+   gate to the pair's source, 163 mV at the input's peak, less than 4 U_T
+   for each.
+
+Fix
+   None within the equaliser. Twice the mirror width (a lower vsg) raised
+   the equaliser to 30 mV. The burst_headroom row stays open.
+
+Ground bench step fit read Q low
+--------------------------------
+
+Symptom
+   Under the 1 MHz ripple, Q fitted to the taps' response to a 5 mV input
+   step came out 2.69 against 2.84 from the ac fit, with the late sections
+   up to 0.3 low.
+
+Cause
+   The step response grows along the cascade into the amplifiers'
+   nonlinear range.
+
+Fix
+   A 1 mV step (Q 2.865 against 2.84), a residual limit of 3% because
+   adjacent taps are not exactly second order, and each ripple period read
+   at ten evenly spaced instants so that extra time points do not bias the
+   mean.
+
+Line end 8 did not settle under three times the bias-group area
+-----------------------------------------------------------------
+
+Symptom
+   With the bias units at L = 20 the idle supply current read 241 nA in
+   the idd bench (mean from 40 to 60 ms after power-up) against 277 nA at
+   the operating point. A record with a 50 us step showed vtau8 swinging
+   between 0.14 and 0.26 V and the ibias pin between 0.9 and 1.6 V from 5 to
+   60 ms, and it settled only after 150 ms.
+
+Cause
+   Each vtau tap carried a section's bias group of about 1750 um2 of gate,
+   three times the first design's, which line end 8 drives from nA
+   currents.
+
+Fix
+   The units are L = 10 (the same bin), which halves the gate area. A copy
+   at tt then settled within 10 ms (schematic), the sign-off run reads
+   276.2 nA as at the operating point, and the worst sigma(Q) over 40
+   samples is 0.076. Halving line end 8's compensation capacitor settled it too but left
+   48 degrees of phase margin at ff_hot. Line end 1's compensation went from
+   1.8 to 3.9 pF to keep 60 degrees with the lighter load.

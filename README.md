@@ -13,19 +13,25 @@ amplifiers are source-degenerated wide-range OTAs with one diode per side, and
 the feedback amplifier is a plain narrow OTA whose drains join the first
 forward amplifier's. The forward range is about 2.06 times the feedback
 range, well above the 1.23 that the large-signal stability bound needs, so a
-Q above 2.63 holds for large inputs. A2 runs at half of A1's current
-(tau2 = 2 tau1), which needs a feedback gain of only 1.25 times A1's for
+Q above 2.63 holds for large inputs. A2 runs at a third of A1's current
+(tau2 = 3 tau1), which needs a feedback gain of only 1.13 times A1's for
 Q 2.8 and lowers the noise.
 
-Q is set by geometry. The tails of A1 and A2 and the feedback amplifier's
-bias stack are one group of nfet_01v8_lvt devices in one model bin, each
-under the same native cascode on vtau, so the ratio of their currents sets Q
-with vq tied to vss. A voltage on vq trims Q around that. Both pair drains of
-every forward amplifier sit one native gate-source voltage under its output,
-so the tap DC level no longer follows vdd and a large swing barely shifts it.
+Q is set by geometry alone. The tails of A1 and A2 and the feedback
+amplifier's bias are twelve unstacked nfet_01v8_lvt units of one length
+(L = 10 um) and nearly one width (7.1 to 8.2 um), in one model bin, every
+source on the section's own vss and every unit under its own native cascode
+unit on vtau, so the ratio of their currents does not move over the corners.
+The Q-mode pin qmode is a logic input: low selects one Q device (Q 2.8),
+high selects a second device of 14% more width in its place (Q 3.5), through
+two nfet switches and an inverter in each section. No analog voltage sets
+Q, so a host ground that sits off hohtap's vss leaves Q where it is. Both
+pair drains of every forward amplifier sit one native gate-source voltage
+under its output, so the tap DC level does not follow vdd and a large swing
+barely shifts it.
 
 ```
-            vq (tied to vss for Q 2.8, a trim voltage otherwise)
+            qmode (logic low for Q 2.8, high for Q 3.5)
              |              |                         |
  vin --->[ section 1 ]-->[ section 2 ]--> ... -->[ section 8 ]
              |    |         |    |                    |    |
@@ -73,78 +79,88 @@ layout (wiring capacitance from Magic) and the bias block is its schematic
 with junction areas and estimated wire loads. signoff's own table calls these
 figures schematic, because the configuration is of kind models and the bias
 block is not drawn. The model rows compare the cascade of eight Verilog-A
-section models with that transistor cascade (see Model). The run was made at
-commit f6b043a. The corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
+section models with that transistor cascade (see Model). The run was the
+CI run of `.ci/run` on a clean clone at commit db78fe3 (44 minutes on 8 cores). The corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
 high) and ff_hot (70 C, 1.98 V, resistors and capacitors low).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 31.5 | 40.5 | 23.6 | met |
-| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 31.3 | 37.4 | 23.6 | met |
-| burst ripple, worst section (mVpp) | at most 1 | 0.37 | 0.21 | 0.67 | met |
-| burst ripple with VQ 0.2 mV off, worst (mVpp) | at most 1 | 0.39 | 0.22 | 0.71 | met |
-| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.246 | 1.237 | 1.257 | met |
-| fn1, 40 samples (Hz) | 3000 to 5000 | 3737 to 4097 | 3266 to 3608 | 4316 to 4685 | met |
-| fn8, 40 samples (Hz) | 300 to 700 | 488 to 532 | 429 to 470 | 561 to 606 | met |
-| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3552 to 4298 | 3105 to 3785 | 4103 to 4915 | met |
-| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 464 to 558 | 408 to 493 | 533 to 636 | met |
-| mean section Q, 40 samples | 2.38 to 3.22 | 2.79 | 2.67 | 2.97 | met |
-| mean section Q with VQ 0.2 mV off | 2.38 to 3.22 | 2.70 to 2.88 | 2.58 to 2.75 | 2.87 to 3.05 | met |
-| Q of sections 1 to 8, nominal devices | 2.38 to 3.22 | 2.91 to 2.57 | 2.80 to 2.45 | 3.08 to 2.71 | met |
-| sigma of Q over mean, worst section | at most 0.12 | 0.087 | 0.089 | 0.083 | met |
-| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 1.63 | 1.70 | 1.53 | met |
-| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 503 | 417 | 635 | missed |
-| supply current (nA) | at most 300 | 288.1 | | | met |
-| supply current, 40 samples (nA) | at most 300 | 278.0 to 298.4 | | | met |
-| linear range ratio, wide over narrow | at least 1.23 | 2.06 | 2.08 | 2.06 | met |
-| phase margin, worst of three loops (deg) | at least 60 | 72.6 | 74.4 | 69.9 | met |
-| tap 8 DC shift from 1.62 to 1.98 V supply (mV) | at most 10 | 1.71 | 1.83 | 1.66 | met |
-| gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.037 | 0.018 | 0.054 | met |
-| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.017 | 0.014 | 0.020 | met |
-| model cascade's fn1 (Hz) | 3000 to 5000 | 3906 | 3426 | 4493 | met |
-| model cascade's fn8 (Hz) | 300 to 700 | 511 | 450 | 584 | met |
-| stretch: mean Q at the Q 3.5 setting | 2.975 to 4.025 | 3.46 | 3.25 | 3.76 | met |
-| stretch: burst at the Q 3.5 setting (mVpp) | at most 1 | 0.63 | 0.40 | 0.94 | met |
+| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 33.0 | 41.3 | 26.2 | met |
+| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 32.8 | 38.5 | 26.2 | met |
+| burst ripple, worst section (mVpp) | at most 1 | 0.44 | 0.32 | 0.62 | met |
+| section-1 burst ripple, 40 samples (mVpp) | at most 1 | 0.08 to 2.30 | 0.16 to 2.16 | 0.03 to 2.44 | missed (10, 7 and 12 samples over) |
+| smallest vds of the cascodes, bias units and equalisers, sections 1 to 3, section-1 burst (mV) | at least 94 | | 30.1 | | missed |
+| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.277 | 1.271 | 1.284 | met |
+| fn1, 40 samples (Hz) | 3000 to 5000 | 3593 to 4117 | 3185 to 3687 | 4085 to 4618 | met |
+| fn8, 40 samples (Hz) | 300 to 700 | 492 to 519 | 439 to 466 | 553 to 580 | met |
+| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3418 to 4315 | 3030 to 3864 | 3885 to 4841 | met |
+| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 467 to 545 | 417 to 489 | 525 to 609 | met |
+| mean section Q, 40 samples | 2.38 to 3.22 | 2.70 | 2.62 | 2.81 | met |
+| Q of sections 1 to 8, nominal devices | 2.38 to 3.22 | 2.80 to 2.56 | 2.69 to 2.50 | 2.96 to 2.62 | met |
+| sigma of Q over mean, worst section | at most 0.12 | 0.073 | 0.076 | 0.069 | met |
+| mean Q, host's ground 10 mV below and above vss | 2.38 to 3.22 | 2.71 | 2.62 to 2.63 | 2.82 | met |
+| mean Q, 10 mVpp at 1 MHz on the host's ground (step fit) | 2.38 to 3.22 | 2.78 | 2.69 | 2.90 | met |
+| section-1 burst, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.43 to 0.45 | 0.32 to 0.33 | 0.61 to 0.62 | met |
+| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 2.38 | 2.41 | 2.30 | met |
+| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 438 | 378 | 522 | missed |
+| supply current (nA) | at most 300 | 276.2 | | | met |
+| supply current, 40 samples (nA) | at most 300 | 259.8 to 288.2 | | | met |
+| linear range ratio, wide over narrow | at least 1.23 | 2.06 | 2.08 | 2.05 | met |
+| phase margin, worst of three loops (deg) | at least 60 | 65.2 | 66.7 | 63.4 | met |
+| tap 8 DC shift from 1.62 to 1.98 V supply (mV) | at most 10 | 1.56 | 1.60 | 1.54 | met |
+| gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.068 | 0.055 | 0.081 | met |
+| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.022 | 0.025 | 0.022 | met |
+| model cascade's fn1 (Hz) | 3000 to 5000 | 3878 | 3456 | 4377 | met |
+| model cascade's fn8 (Hz) | 300 to 700 | 506 | 453 | 568 | met |
+| stretch: mean Q in the Q 3.5 mode | 2.975 to 4.025 | 3.56 | 3.43 | 3.73 | met |
+| stretch: burst in the Q 3.5 mode (mVpp) | at most 1 | 0.67 | 0.62 | 0.91 | met |
 
-The noise row is missed after three recorded attempts (see the design
-records) and stands in signoff/pending, so the run ends in SIGNOFF OPEN. Both
-planted circuit faults are caught. The drawn section alone passes its own
-configuration, signoff/hohtap_section.toml, with SIGNOFF PASS (see Layout).
-The datasheet, doc/datasheet.rst, holds the full table with each row's run
-and source.
+The noise row (after four recorded attempts), the 40-sample burst row and
+the headroom row (after three each) are missed and stand in signoff/pending
+with their records in the design records, so the run ends in SIGNOFF OPEN.
+The three planted circuit faults are caught. The drawn section alone passes
+its own configuration, signoff/hohtap_section.toml, with SIGNOFF PASS (see
+Layout). The datasheet, doc/datasheet.rst, holds the full table with each
+row's run and source. CI took 44 minutes on 8 cores, over its aim of 30,
+mostly in the 168 burst runs (about a minute each), the 41 idle-current
+transients (about two minutes each) and the ground bench's three 1 MHz
+ripple runs (about 17 minutes each).
 
 ## Interface
 
 | port | condition |
 |---|---|
 | vdd | 1.62 to 1.98 V, 0 to 70 C |
-| vss | ground, the reference of vq |
+| vss | hohtap's ground. The host's ground (the return of vin's source, of ibias and of the qmode level) may sit 10 mV above or below it and carry 10 mVpp at 1 MHz against it. |
 | vin | 1.14 V common mode plus signal, from a source of 10 kOhm or less |
 | ibias | PTAT reference current of 5 nA x T/300.15 K within 5%, drawn from vdd into the pin. The block holds the pin at least 0.75 V under vdd, so a source that gives nothing within 0.2 V of vdd serves. |
-| vq | tied to hohtap's own vss for Q 2.8, through at most 100 Ohm. A PTAT voltage of VQ0 x T/300.15 K trims Q, and VQ0 = -1.2 mV is the Q 3.5 setting. The pin sinks the feedback bias current, 69 nA at tt. |
+| qmode | 1.8 V CMOS logic level referred to the host's ground, from a driver of 1 kOhm or less: low for Q 2.8, high for Q 3.5. The pin draws only gate current. |
 | vtap1 to vtap8 | tap voltages, each loaded by the next section and at most 10 fF |
 | iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink |
 
-About 0.2 mV on vq moves the mean Q by 0.09 at tt, and the ac and burst
-benches are run with vq 0.2 mV either side of vss (rows q_mean_vq_limits and
-burst_vq_limits), so a vq line that picks up 0.2 mV of ground drop is
-covered. No supply sequence is needed: the cascade starts from a dead supply
+The ground bench runs the cascade with the host's ground 10 mV above and
+below vss and with 10 mVpp at 1 MHz between them (rows ground_q,
+ground_q_ripple, ground_burst and ground_burst_ripple). With the ripple, Q is
+fitted to the taps' response to a 1 mV input step, because an ac analysis
+cannot carry the ripple. No supply sequence is needed: the cascade starts from a dead supply
 with the host's reference applied, after supply ramps of 100 us and 10 ms.
 
 ## Cells
 
 | cell | ports | contents |
 |---|---|---|
-| hohtap_ota_wide | inp inn out mir drainp drainn tail vdd vss | nfet_01v8_lvt pair, one diode per side, native drain equalisers, self-cascoded pfet_01v8_lvt mirror, start-up clamp |
+| hohtap_ota_wide | inp inn out mir drainp drainn tail vdd vss | nfet_01v8_lvt pair, one diode per side, native drain equalisers, pfet_01v8_lvt mirror (W10/L16) self-cascoded by W20/L2 devices, start-up clamp |
 | hohtap_ota_narrow | inp inn drainp drainn tail vss | nfet_01v8_lvt pair on a wide OTA's equalised drains |
 | hohtap_tap | mir iout vdd | scaled unidirectional current copy |
 | hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end replicas under the section's native cascode, self-cascoded 1:8 mirror, line-end drivers, start-up from vdd, tilt line of seven res_high_po segments |
-| hohtap_section | vin vout iout vtau vq vdd vss | A1 and A3 on one pair of drains, A2, the bias group of A1's tail, A2's tail and the Q stack under native cascodes, two 6.6 pF cap_mim_m3_1, tap copy |
-| hohtap_cascade | vin vq ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias and eight sections |
+| hohtap_section | vin vout iout vtau qmode vdd vss | A1 and A3 on one pair of drains, A2, the bias group (six tau1 units, two tau2 units, two common Q units, xqa for Q 2.8 and xqb for Q 3.5) under eleven native cascode units, the q-mode switches and inverter, two 6.05 pF cap_mim_m3_1, tap copy |
+| hohtap_cascade | vin qmode ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias and eight sections |
 
 ## Design records
 
-These runs were made outside CI. Each names its run and netlist.
+These runs were made outside CI. Each names its run and netlist. The VCM,
+swing, DC shift, supply, bias block and noise attempts 1 to 3 entries were
+made on the first design of the section and were not rerun on the second.
 
 - VCM. A DC sweep of the input common mode of a wide-OTA follower with A1's
   tail group at ss, 0 C and 1.62 V (a scratch deck on the schematic) kept the
@@ -170,33 +186,30 @@ These runs were made outside CI. Each names its run and netlist.
   burst_headroom holds the smallest of them to 94 mV (4 U_T at 0 C) during
   the section-1 burst at ss_cold. The table gives section 1 at ss_cold
   (`signoff sim signoff/hohtap.toml burst --corner ss_cold --schematic
-  --samples 0 --at section=1` and the same deck on scratch copies).
+  --samples 0 --at section=1` and the same bench on scratch copies).
 
-  | device | W10/L4 cascodes | W0.5/L12 cascode units |
-  |---|---|---|
-  | xcas1 (tail1 - bias1) | 23 | 103 |
-  | xcas2 (tail2 - bias2) | 75 | 198 |
-  | xcasq (tailq - biasq) | 399 | 513 |
-  | bias1, bias2, biasq | 193, 237, 226 | 113, 114, 113 |
-  | xa1 xep, xen | 15, 231 | 16, 231 |
-  | xa2 xep, xen | 115, 176 | 116, 176 |
+  | device | first design (W10/L4 cascodes) | L = 20 units, W0.5/L12 cascode units | as built (L = 10 units, W0.6/L12 cascode units, mirrors W10/L16) |
+  |---|---|---|---|
+  | xcas1 (tail1 - bias1) | 23 | 103 | 106 |
+  | bias1, biasq | 193, 226 | 113, 113 | 111, 112 |
+  | xa1 xep | 15 | 16 | 30 |
 
-  (smallest vds in mV). One narrow native unit over each bias unit sets
-  every bias drain about 95 mV lower than the single W10/L4 cascodes did, and
-  equal within 1 mV, because each unit carries one bias unit's current. The
-  bias drains sit at 113, 125 and 137 mV at ss_cold, tt and ff_hot, against
-  208 to 230 mV for bias1 before. A1's mirror-side equaliser is not mended.
-  The equaliser and the pair device under it share the voltage from the
-  mirror's gate to the pair's source, which falls to 163 mV near the input's
-  peak because the mirror's gate sits near 1.0 V at 1.62 V. That is less
-  than 4 U_T for each, so no size or gate connection of the equalisers gives
-  both 94 mV, and the pair device already falls to 36 mV when the input
-  leads the output. A larger equaliser VGS moves the share onto the pair:
-  W2/L8 equalisers gave the equaliser 59 mV, the pair 5 mV and the burst
-  1.07 mVpp, and W1/L8 gave 100 mV, 1 mV and 2.46 mVpp. Mirrors of four
-  times the width raised the shared voltage to 231 mV and the equaliser to
-  59 mV with the pair unchanged. The row stays unmet in signoff/pending
-  until the mirror's VSG falls by about 80 mV.
+  (smallest vds in mV). Attempt 1 replaced the three W10/L4 natives by one
+  narrow native unit over each bias unit, which sets every bias drain about
+  95 mV lower and equal within 1 mV, because each unit carries one bias
+  unit's current. Attempt 2 sized A1's equalisers: W2/L8 gave the equaliser
+  59 mV, the pair device under it 5 mV and the burst 1.07 mVpp, and W1/L8
+  gave 100 mV, 1 mV and 2.46 mVpp, because the equaliser and the pair
+  device share the voltage from the mirror's gate to the pair's source,
+  163 mV near the input's peak at 1.62 V. Attempt 3 lowered the mirror's
+  vsg: twice the width (as built) gave the equaliser 30 mV and four times
+  59 mV, with the pair unchanged. Every tail cascode and bias unit now
+  holds 4 U_T, and A1's mirror-side equaliser does not. The row stays in
+  signoff/pending. It needs about 60 mV less mirror vsg. Four times the
+  mirror width raised Q through the mirror's pole, so the tau units had to
+  widen by 7% to hold the mean Q, and Q then fell from 3.08 in section 1 to
+  2.48 in section 8 at ff_hot and to a mean of 2.55 at ss_cold (scratch
+  copy, schematic).
 - Supply and tap 8 level. The supply bench (sign-off run) puts tap 8 within
   7.2 mV of vin at 1.62 and 1.98 V at every corner, and moves it by 1.66 to
   1.83 mV over that supply range, where the first cut moved it by about
@@ -226,13 +239,66 @@ These runs were made outside CI. Each names its run and netlist.
   that keeps fn rises with it, so 500 uV at ff_hot needs about 1.6 times the
   core's 240 nA, which the 300 nA supply row does not leave. The row stays
   unmet with its best figure of 596 uV (attempt 3 at 7 pF).
+- Noise, attempt 4, the second design. tau2 = 3 tau1 with 6.05 pF MIMs,
+  every bias device an unstacked unit of one length, mirrors self-cascoded
+  by W20/L2 devices at twice the width, and the mean Q lowered to 2.70 at tt
+  gave 438 uV at tt, 378 uV at ss_cold and 522 uV at ff_hot with 276.2 nA
+  at tt (sign-off run, extracted sections). On the way, the second design
+  at a mean Q of 2.85 gave 502, 440 and 591 uV with 275.1 nA, and at 2.74
+  470, 410 and 557 uV with 279.3 nA (`signoff sim` noise and idd, schematic
+  sections without the extraction's wiring). The row stays missed by 4% at
+  ff_hot, the best figure so far. Capacitance by position is not built.
+- Q over the corners, second design. With every bias device a unit of
+  nearly one width and one length, the Q-to-tau1 current ratio moved by
+  0.1% from ss_cold to ff_hot (operating points, schematic), and the mean Q
+  of the sign-off run rises from 2.62 at ss_cold to 2.81 at ff_hot, mostly
+  through the mirror's pole.
+- Burst over mismatch, cause. On 12 fixed-seed samples of the section-1
+  burst at ff_hot (`signoff sim signoff/hohtap.toml burst --corner ff_hot
+  --schematic --samples 12 --at section=1`), the ripple is always at tap 8
+  and follows the DC shift of taps 2 to 4 over the burst (mean over burst
+  cycles 13 to 23 less the level before it, correlation 0.69 with tap 3's).
+  The nominal die shifts taps 1 to 4 by +3.6, +1.1, +2.0 and +2.4 mV (first
+  sizing, mean Q 2.89 at ff_hot), and the failing dies by +4 to +7 mV. The
+  late sections' Q of the same die multiplies it: in one trial the die with
+  q8 of 2.64 left 2.27 mVpp with less shift than the die with q8 of 2.49,
+  which left 1.36 mVpp (q8 fitted from an ac run on each die).
+  Scratch copies of the nominal die showed the shift's dependences. Without
+  the mirror self-cascodes it doubled (+7 mV), with W20/L2 self-cascodes in
+  place of W5/L0.5 it fell by a quarter, a narrow pair of four times the
+  width did nothing, and a forward pair of twice the width against the
+  same diodes turned it negative (-0.8 mV at tap 3) while twice the diode
+  width doubled it.
+- Burst over mismatch, attempts. The same 12 samples at ff_hot,
+  schematic, gave for each design the count over 1 mVpp and the worst:
+
+  | attempt | design | over 1 mVpp | worst (mVpp) |
+  |---|---|---|---|
+  | 1 | second design as first sized (mean Q 2.89 at ff_hot) | 7 | 2.78 |
+  | 2 | W20/L2 mirror self-cascodes, mean Q 2.74 at ff_hot | 5 | 2.27 |
+  | 3 | mirrors at twice the width, tau units 3% wider, cascode units, mean Q 2.72 | 7 | 1.67 |
+
+  Tried on the way and not kept: bias units of 1.41 times the width (5,
+  2.27), a forward pair of twice the width (5, 1.61), which centres the
+  shift but costs about 20 mV of the equaliser's headroom, and mirrors of
+  four times the width (5, 1.51), which needed 7% wider tau units and left
+  the mean Q at 2.55 at ss_cold. The seed draws move when the device count
+  changes, so the counts are noisy. The sign-off run on the extracted
+  sections, with 40 samples, leaves 10, 7 and 12 samples over 1 mVpp at tt,
+  ss_cold and ff_hot, the worst 2.30, 2.16 and 2.44 mVpp, against 0.44,
+  0.32 and 0.62 mVpp on nominal devices. The row stays open in
+  signoff/pending. The shift comes from the mismatch of the mirrors' long
+  devices and the source diodes, which area cuts only as its square root,
+  and a lower Q in the late sections needs a Q taper that one drawn section
+  cannot give.
 - Crossings. `make crossings` ran func, range, loop, startup and ac at ff,
   70 C and 1.62 V with resistors and capacitors low, at ss, 0 C and 1.62 V
   with them low, and at ff, 70 C and 1.98 V with them high (extracted
-  sections, schematic bias block, nominal devices). Every row held:
-  selectivity 23.7, 26.6 and 36.5 dB, range ratio 2.06 to 2.08, phase margin
-  69.9 degrees or more, startup 23.7 dB or more after both ramps, mean Q
-  2.95, 2.75 and 2.85, fn1 4485, 4246 and 3624 Hz, fn8 584, 559 and 471 Hz.
+  sections, schematic bias block, nominal devices), on the second design.
+  Every row held: selectivity 26.3, 27.2 and 40.0 dB, range ratio 2.05 to
+  2.08, phase margin 63.4 degrees or more, startup 26.3 dB or more after
+  both ramps, mean Q 2.81, 2.83 and 2.61, fn1 4349, 4258 and 3523 Hz, fn8
+  566, 559 and 457 Hz.
 - Bias block. The block alone (scratch operating points, schematic) draws 22.6 nA at tt with the reference (20.0 nA at
   ss_cold, 26.7 nA at ff_hot), from an operating point of the block alone
   with three tau units on every tap. A tau unit under the section's native
@@ -295,20 +361,19 @@ model's fn1 and fn8 to the specification's windows.
 
 | corner | tap 8 peak, transistors (dB) | tap 8 peak, model (dB) | difference (dB) |
 |---|---|---|---|
-| tt | 20.281 | 20.263 | 0.017 |
-| ss_cold | 19.622 | 19.608 | 0.014 |
-| ff_hot | 21.097 | 21.077 | 0.020 |
+| tt | 20.093 | 20.071 | 0.022 |
+| ss_cold | 19.780 | 19.754 | 0.025 |
+| ff_hot | 20.396 | 20.374 | 0.022 |
 
 The figures come from the model bench in the sign-off run (extracted
-sections, schematic bias block). From the same runs' ac data
-(cascade_ac.data and model_ac.data in each run folder), every tap's peak
-agrees within 0.048 dB, each section's fn within 0.6 Hz and its Q within
-0.65%. The circuit fault tests/faults/line_end_unit_width.patch draws
-line end 8 at a unit tau device's width, which raises every saturation
-current the model takes by about two thirds and moves the model's fn1 to
-5697 Hz at ss_cold, so the row model_fn_first fails.
+sections, schematic bias block) of the CI run at db78fe3. The circuit fault
+tests/faults/line_end_units_dropped.patch drops two of line end 8's six
+units, which raises every saturation current that the model takes by half
+and moves the model's fn1 out of its window, so the row model_fn_first
+fails.
 
-The records too long for CI use this model: THD and compression against
+The records too long for CI use this model. They were made by `make records`
+on the first design (commit a851c29) and were not rerun on the second: THD and compression against
 input level at every tap's peak, with the dynamic range against the
 transistors' noise, and every tap's envelope under a one-second chirp and a
 generated speech-like input. doc/records.rst holds them, each with its run,
@@ -325,7 +390,7 @@ low.
 
 The section is drawn by a Magic script, layout/hohtap_section.tcl, from the
 kit's device generators, and `make layout` writes
-build/layout/hohtap_section.gds. It measures 118.2 um by 81.1 um (9586 um2).
+build/layout/hohtap_section.gds. It measures 118.2 um by 81.8 um (9646 um2).
 The two MIM capacitors (55 um by 55 um) set the width. They face each other
 across a 4.5 um gap where their top plates come down to the wiring, and cover
 the mirror, amplifier and cascode rows and the upper bias row. The devices
@@ -348,8 +413,7 @@ straddle that point. The three rows are placed at one pitch, so the centroid
 holds in both directions. The dummies at the row ends have the bias devices'
 width and a 4 um gate, with gate, source and drain on vss. The natives of a
 row stand 0.1 um apart because their n tip implants need 0.7 um of space.
-The eleven cascode units (W = 0.5 um, L = 12 um, about 13.6 um by 2.4 um
-each) form one block of two abutted rows in one thick-oxide region, the
+The eleven cascode units (W = 0.6 um, L = 12 um) form one block of two abutted rows in one thick-oxide region, the
 four equalisers a second one in the amplifier row. Neighbouring devices
 share their guard rings, across rows too in the cascode block.
 
@@ -384,8 +448,8 @@ The configuration of kind analog, signoff/hohtap_section.toml, runs DRC,
 LVS against the section's schematic and its children's (listed together as
 the schematic), extraction of wiring capacitance, and the section bench on
 the extracted netlist. The bench biases vtau with a PTAT current of
-6.37 nA x T/300.15 K x 8^(-(k-1)/7) into one tau unit (W = 7.1 um,
-L = 20 um) under the section's native cascode, where k is the first cascade
+6.37 nA x T/300.15 K x 8^(-(k-1)/7) into one tau unit (W = 7.31 um,
+L = 10 um) under the section's native cascode, where k is the first cascade
 position that the drawn section serves (served = 1) or the last (served = 2).
 The configuration gives those positions in its own include,
 benches/section_served.spi, which today names 1 and 8 because one drawn
@@ -396,20 +460,20 @@ second-order fit of vout over vin gives Q and fn.
 
 | corner | position | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
 |---|---|---|---|---|---|
-| tt | 1 | 2.678 | 2.658 | 3888 | 4083 |
-| tt | 8 | 2.535 | 2.527 | 506 | 531 |
-| ss_cold | 1 | 2.579 | 2.556 | 3469 | 3625 |
-| ss_cold | 8 | 2.476 | 2.466 | 453 | 473 |
-| ff_hot | 1 | 2.814 | 2.798 | 4384 | 4632 |
-| ff_hot | 8 | 2.600 | 2.586 | 569 | 601 |
+| tt | 1 | 2.753 | 2.731 | 3890 | 4085 |
+| tt | 8 | 2.604 | 2.595 | 507 | 532 |
+| ss_cold | 1 | 2.648 | 2.624 | 3471 | 3627 |
+| ss_cold | 8 | 2.543 | 2.531 | 453 | 473 |
+| ff_hot | 1 | 2.896 | 2.879 | 4387 | 4636 |
+| ff_hot | 8 | 2.671 | 2.656 | 570 | 603 |
 
-The extracted figures come from `signoff run signoff/hohtap_section.toml`,
-which ends in SIGNOFF PASS (DRC clean in KLayout's and Magic's rules, LVS
-matched, 54 devices and 7 ports), the schematic ones from
+The extracted figures come from `signoff run signoff/hohtap_section.toml` in
+the CI run at db78fe3, which ends in SIGNOFF PASS (DRC clean in KLayout's and
+Magic's rules, LVS matched), the schematic ones from
 `signoff sim signoff/hohtap_section.toml section --schematic`. Every value
-lies within the 2.38 to 3.22 of the section_q row; the lowest, 2.476 at
-ss_cold and position 8, is 0.10 above the floor. The layout raises Q by
-0.008 to 0.023 and lowers fn by 4 to 5.5%, mostly through the 0.29 pF that
+lies within the 2.38 to 3.22 of the section_q row; the lowest, 2.543 at
+ss_cold and position 8, is 0.16 above the floor. The layout raises Q by
+0.01 to 0.02 and lowers fn by about 5%, mostly through the capacitance that
 the extraction adds from each capacitor's top plate to vss.
 
 The layout fault (tests/faults/q_stack_wrong_track.patch) drops the drain of
