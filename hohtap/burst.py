@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -16,6 +17,7 @@ SAMPLES_PER_CYCLE = 64
 POINTS_PER_DECADE = 100
 MIN_WINDOW_SAMPLES = 32
 HEADROOM_SECTIONS = (1, 2, 3)
+BOLTZMANN_OVER_CHARGE = 8.617333e-5
 
 
 def envelope(time, f):
@@ -68,21 +70,55 @@ def ripple(time, taps, t_end, f):
     return float(tap_ripples(time, taps, t_end, f).max())
 
 
-def headroom_nodes(section):
-    """Drain and source node of each cascode, bias device and equaliser of one section."""
-    inside = f"xdut.xs{section}"
-    return [
-        (f"xcas1_s{section}", f"{inside}.tail1", f"{inside}.bias1"),
-        (f"xcas2_s{section}", f"{inside}.tail2", f"{inside}.bias2"),
-        (f"xcasq_s{section}", f"{inside}.tailq", f"{inside}.biasq"),
-        (f"bias1_s{section}", f"{inside}.bias1", "vss"),
-        (f"bias2_s{section}", f"{inside}.bias2", "vss"),
-        (f"biasq_s{section}", f"{inside}.biasq", "vss"),
-        (f"xa1_xep_s{section}", f"{inside}.m1", f"{inside}.d1p"),
-        (f"xa1_xen_s{section}", f"{inside}.v1", f"{inside}.d1n"),
-        (f"xa2_xep_s{section}", f"{inside}.m2", f"{inside}.d2p"),
-        (f"xa2_xen_s{section}", f"vtap{section}", f"{inside}.d2n"),
+def headroom_nodes(section, inner="."):
+    """Drain and source node of each device of one section that must keep its drain saturated.
+
+    These are the tail cascodes, the bias units, every pair device of A1, A2
+    and A3, and the mirror-side equalisers. Diode-connected devices (the
+    source diodes and xen) are left out, because their vds is their vgs.
+    inner joins an amplifier's instance to its own nets: "." in a schematic,
+    "_" in an extraction, which flattens the amplifiers into the section.
+    """
+    path = f"xdut.xs{section}"
+
+    def amplifier(name, net):
+        return f"{path}.{name}{inner}{net}"
+
+    devices = [
+        ("xcas1", "tail1", "bias1"), ("xcas2", "tail2", "bias2"), ("xcasq", "tailq", "biasq"),
+        ("bias1", "bias1", None), ("bias2", "bias2", None), ("biasq", "biasq", None),
+        ("xa1_xep", "m1", "d1p"), ("xa2_xep", "m2", "d2p"),
+        ("xa3_xmp", "d1p", "tailq"), ("xa3_xmn", "d1n", "tailq"),
     ]
+    nodes = [(f"{name}_s{section}", f"{path}.{drain}", "vss" if source is None else f"{path}.{source}")
+             for name, drain, source in devices]
+    for name, drain in (("xa1", "d1"), ("xa2", "d2")):
+        for side in ("p", "n"):
+            nodes.append((f"{name}_xm{side}_s{section}", f"{path}.{drain}{side}", amplifier(name, f"src{side}")))
+    return nodes
+
+
+def amplifier_separator(netlist):
+    """How the netlist names an amplifier's own nets inside a section: "_" once extracted, else "."."""
+    try:
+        text = Path(netlist).read_text().lower()
+    except OSError as error:
+        raise MeasureError(f"{netlist}: cannot read ({error.strerror})") from None
+    if "xa1_srcp" in text:
+        return "_"
+    if ".subckt hohtap_ota_wide" in text:
+        return "."
+    raise MeasureError(f"{netlist}: holds neither an extracted section nor the wide amplifier's subcircuit")
+
+
+def thermal_voltage(celsius):
+    try:
+        kelvin = float(celsius) + 273.15
+    except ValueError:
+        raise MeasureError(f"temperature {celsius!r} is not a number") from None
+    if not math.isfinite(kelvin) or kelvin <= 0:
+        raise MeasureError(f"temperature {celsius} C is not a temperature")
+    return BOLTZMANN_OVER_CHARGE * kelvin
 
 
 def headroom(vectors, devices):
@@ -98,13 +134,16 @@ def headroom(vectors, devices):
     return smallest
 
 
-def headroom_figures(vectors, devices):
-    """The "name = value" figures in mV: each device's smallest drain-source voltage, then the smallest of all."""
+def headroom_figures(vectors, devices, celsius):
+    """The "name = value" figures: each device's smallest drain-source voltage in mV, then the smallest
+    of all in mV and in thermal voltages at the run's temperature, and the name of the device that set it."""
     smallest = headroom(vectors, devices)
     if not smallest:
         raise MeasureError("no device to measure the headroom of")
+    worst = min(smallest, key=smallest.get)
     figures = [(f"vds_{name}_mv", 1e3 * vds) for name, vds in smallest.items()]
-    return figures + [("headroom_mv", 1e3 * min(smallest.values()))]
+    figures += [("headroom_mv", 1e3 * smallest[worst]), ("headroom_ut", smallest[worst] / thermal_voltage(celsius))]
+    return figures, worst
 
 
 def parse_section(text):
@@ -168,16 +207,18 @@ def main(argv=None):
         print(f"burst: unknown arguments {' '.join(argv)} (only --q35)", file=sys.stderr)
         return 2
     try:
-        header, netlist, folder, section = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SECTION")
+        header, netlist, folder, section, celsius = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                                                                "SIGNOFF_SECTION", "SIGNOFF_TEMP")
         section = parse_section(section)
         Path(folder).mkdir(parents=True, exist_ok=True)
         includes = deck_includes(header, netlist, q35=argv == ["--q35"])
 
         f = section_fn(folder, includes, section)
-        devices = [device for k in HEADROOM_SECTIONS for device in headroom_nodes(k)]
+        inner = amplifier_separator(netlist)
+        devices = [device for k in HEADROOM_SECTIONS for device in headroom_nodes(k, inner)]
         time, v1, v2, vectors = run_burst(folder, includes, f, devices)
         worst = ripple(time, v2, burst_end(f), f)
-        headrooms = headroom_figures(vectors, devices)
+        headrooms, worst_device = headroom_figures(vectors, devices, celsius)
     except MeasureError as error:
         print(f"burst: {error}", file=sys.stderr)
         return 1
@@ -191,6 +232,7 @@ def main(argv=None):
         print(f"v2_max_s{k + 1} = {number(v2[k].max())}")
     for name, value in headrooms:
         print(f"{name} = {number(value)}")
+    print(f"burst: least headroom in {worst_device}", file=sys.stderr)
     return 0
 
 

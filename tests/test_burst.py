@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from hohtap.burst import (SAMPLES_PER_CYCLE, burst, burst_end, burst_stop, envelope, headroom, headroom_figures, headroom_nodes,
+from hohtap.burst import (SAMPLES_PER_CYCLE, amplifier_separator, burst, burst_end, burst_stop, envelope, headroom,
+                          headroom_figures, headroom_nodes, thermal_voltage,
                           pwl_lines, ripple, tap_ripples)
 from hohtap.linear import nominal_fns, simulate
 from hohtap.spice import MeasureError
@@ -168,10 +169,26 @@ def test_headroom_known_answer():
 def test_headroom_worst_is_picked(first, second):
     one, two = swinging(first + 0.1, 0.0), swinging(second + 0.1, 0.0)
     vectors = {"d1": one[0], "s1": one[1], "d2": two[0], "s2": two[1]}
-    figures = dict(headroom_figures(vectors, [("one", "d1", "s1"), ("two", "d2", "s2")]))
+    figures, worst = headroom_figures(vectors, [("one", "d1", "s1"), ("two", "d2", "s2")], 27)
+    figures = dict(figures)
     assert figures["vds_one_mv"] == pytest.approx(1e3 * (first + 0.02), abs=0.1)
     assert figures["vds_two_mv"] == pytest.approx(1e3 * (second + 0.02), abs=0.1)
     assert figures["headroom_mv"] == pytest.approx(1e3 * (min(first, second) + 0.02), abs=0.1)
+    assert worst == ("one" if first < second else "two")
+
+
+@pytest.mark.parametrize("celsius, four", [(0, 94.15), (70, 118.28), (27, 103.46)])
+def test_headroom_in_thermal_voltages(celsius, four):
+    assert 4e3 * thermal_voltage(celsius) == pytest.approx(four, abs=0.02)
+    drain, source = swinging(0.25, 0.1)
+    figures, _ = headroom_figures({"tail": drain, "bias": source}, [("cascode", "tail", "bias")], celsius)
+    assert dict(figures)["headroom_ut"] == pytest.approx(4 * 70 / four, rel=1e-3)
+
+
+@pytest.mark.parametrize("celsius", ["", "warm", "-300", "nan"])
+def test_headroom_bad_temperature_fails(celsius):
+    with pytest.raises(MeasureError):
+        thermal_voltage(celsius)
 
 
 def test_headroom_missing_vector_fails():
@@ -189,8 +206,32 @@ def test_headroom_non_finite_fails():
 
 def test_headroom_nodes_of_a_section():
     devices = {name: (drain, source) for name, drain, source in headroom_nodes(2)}
-    assert len(devices) == 10
+    assert len(devices) == 14
     assert devices["xcas1_s2"] == ("xdut.xs2.tail1", "xdut.xs2.bias1")
     assert devices["biasq_s2"] == ("xdut.xs2.biasq", "vss")
     assert devices["xa1_xep_s2"] == ("xdut.xs2.m1", "xdut.xs2.d1p")
-    assert devices["xa2_xen_s2"] == ("vtap2", "xdut.xs2.d2n")
+    assert devices["xa2_xmp_s2"] == ("xdut.xs2.d2p", "xdut.xs2.xa2.srcp")
+    assert devices["xa1_xmn_s2"] == ("xdut.xs2.d1n", "xdut.xs2.xa1.srcn")
+    assert devices["xa3_xmp_s2"] == ("xdut.xs2.d1p", "xdut.xs2.tailq")
+    assert not any("xen" in name for name in devices)
+
+
+def test_headroom_nodes_of_an_extraction():
+    devices = {name: (drain, source) for name, drain, source in headroom_nodes(3, "_")}
+    assert devices["xa2_xmn_s3"] == ("xdut.xs3.d2n", "xdut.xs3.xa2_srcn")
+    assert devices["xcas2_s3"] == ("xdut.xs3.tail2", "xdut.xs3.bias2")
+
+
+def test_amplifier_separator(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt hohtap_section vin vout\nX0 tail1 xa1_srcp xa1_srcp vss sky130_fd_pr__nfet_01v8_lvt\n.ends\n")
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt hohtap_ota_wide inp inn out\n.ends\n.subckt hohtap_section vin vout\n.ends\n")
+    neither = tmp_path / "neither.spice"
+    neither.write_text(".subckt hohtap_bias ibias\n.ends\n")
+    assert amplifier_separator(extracted) == "_"
+    assert amplifier_separator(schematic) == "."
+    with pytest.raises(MeasureError):
+        amplifier_separator(neither)
+    with pytest.raises(MeasureError):
+        amplifier_separator(tmp_path / "missing.spice")
