@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim loop-deck crossings records layout layout-png model datasheet clean
+.PHONY: all signoff check test sim loop-deck crossings records burst35-samples layout layout-png model datasheet clean
 
 all: signoff
 
@@ -58,6 +58,22 @@ records: layout model
 		done; \
 	done
 	$(PYTHON) -m hohtap.records_doc build/records doc $(RECORD_RUNS)
+
+# the q 3.5 burst at section 1 over fixed-seed mismatch samples at each corner, outside ci
+# each corner's count over 1 mVpp and its worst go to build/records/burst35_samples.txt
+BURST35_SAMPLES := 40
+JOBS ?= 8
+burst35-samples: layout model
+	mkdir -p build/records
+	git describe --always --dirty > build/records/burst35_samples.txt
+	@for corner in tt ss_cold ff_hot; do \
+		out=build/signoff/burst35_samples_$$corner; \
+		echo "== signoff sim signoff/hohtap.toml burst35 --corner $$corner --samples $(BURST35_SAMPLES) --at section=1"; \
+		signoff sim signoff/hohtap.toml burst35 --corner $$corner --samples $(BURST35_SAMPLES) --at section=1 \
+			-j $(JOBS) --out $$out > $$out.log 2>&1 || { tail -n 5 $$out.log; exit 1; }; \
+		$(PYTHON) -m hohtap.samples $$out/spec/burst35 ripple_mvpp 1 $(BURST35_SAMPLES) >> build/records/burst35_samples.txt || exit 1; \
+	done
+	cat build/records/burst35_samples.txt
 
 # the loop bench's broken copies of the bias block, after any change to it
 loop-deck:
