@@ -17,15 +17,16 @@ btau vdd vtau i = {itau1} * (temper + 273.15) / 300.15 * pow(8, -({position} - 1
 xcascode vtau vtau unit vss sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xunit unit vtau vss vss sky130_fd_pr__nfet_01v8_lvt w=7.31 l=10 ad=2.12 as=2.12 pd=15.2 ps=15.2
 
-* q mode low, from the host's 1 kohm driver
-rqmode qmode vss 1k
+* q mode low, each line from a buffer of about 1 kohm as the q-mode input drives it
+rqhigh qhigh vss 1k
+rqlow qlow vdd 1k
 
 * the input through the source's 10 kohm into a section at the same bias, whose output drives the section
 vsig vsig 0 dc {vcm} ac 1
 rsig vsig vsource 10k
-xsource vsource vin isource vtau qmode vdd vss hohtap_section
-xdut vin vout iout vtau qmode vdd vss hohtap_section
-xnext vout vnext inext vtau qmode vdd vss hohtap_section
+xsource vsource vin isource vtau qhigh qlow vdd vss hohtap_section
+xdut vin vout iout vtau qhigh qlow vdd vss hohtap_section
+xnext vout vnext inext vtau qhigh qlow vdd vss hohtap_section
 
 * tap loads
 xloadsource isource isource vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

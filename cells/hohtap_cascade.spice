@@ -5,16 +5,20 @@
 * bias and tilt line
 xbias ibias vtau1 vtau2 vtau3 vtau4 vtau5 vtau6 vtau7 vtau8 vdd vss hohtap_bias
 
-* sections, 4 kHz down to 500 Hz
-xs1 vin vtap1 iout1 vtau1 qmode vdd vss hohtap_section
-xs2 vtap1 vtap2 iout2 vtau2 qmode vdd vss hohtap_section
-xs3 vtap2 vtap3 iout3 vtau3 qmode vdd vss hohtap_section
-xs4 vtap3 vtap4 iout4 vtau4 qmode vdd vss hohtap_section
-xs5 vtap4 vtap5 iout5 vtau5 qmode vdd vss hohtap_section
-xs6 vtap5 vtap6 iout6 vtau6 qmode vdd vss hohtap_section
-xs7 vtap6 vtap7 iout7 vtau7 qmode vdd vss hohtap_section
-xs8 vtap7 vtap8 iout8 vtau8 qmode vdd vss hohtap_section
+* q-mode input, shared by every section
+xqmode qmode vtau8 qhigh qlow vdd vss hohtap_qmode
 
-* wire load estimate: qmode runs the length of the cascade in metal
-cwq qmode vss 50f
+* sections, 4 kHz down to 500 Hz
+xs1 vin vtap1 iout1 vtau1 qhigh qlow vdd vss hohtap_section
+xs2 vtap1 vtap2 iout2 vtau2 qhigh qlow vdd vss hohtap_section
+xs3 vtap2 vtap3 iout3 vtau3 qhigh qlow vdd vss hohtap_section
+xs4 vtap3 vtap4 iout4 vtau4 qhigh qlow vdd vss hohtap_section
+xs5 vtap4 vtap5 iout5 vtau5 qhigh qlow vdd vss hohtap_section
+xs6 vtap5 vtap6 iout6 vtau6 qhigh qlow vdd vss hohtap_section
+xs7 vtap6 vtap7 iout7 vtau7 qhigh qlow vdd vss hohtap_section
+xs8 vtap7 vtap8 iout8 vtau8 qhigh qlow vdd vss hohtap_section
+
+* wire load estimate: both q-mode lines run the length of the cascade in metal
+cwqhigh qhigh vss 50f
+cwqlow qlow vss 50f
 .ends hohtap_cascade

@@ -1,5 +1,5 @@
 * second-order section: a1 and a3 on one mirror, a2, two mim capacitors, tap copy
-.subckt hohtap_section vin vout iout vtau qmode vdd vss
+.subckt hohtap_section vin vout iout vtau qhigh qlow vdd vss
 
 * amplifiers
 xa1 vin v1 v1 m1 d1p d1n tail1 vdd vss hohtap_ota_wide
@@ -27,12 +27,11 @@ xqa biasq vtau sourcea vss sky130_fd_pr__nfet_01v8_lvt w=7.17 l=10 ad=2.08 as=2.
 xqb biasq vtau sourceb vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=10 ad=2.38 as=2.38 pd=16.98 ps=16.98 $ with xqc, q 3.5 from 4% more q current than xqa
 
 * q mode
-* qmode low selects xqa and high selects xqb; a pair of same-bin devices differing by 4% sets the step,
-* because a switched device of 4% of the q current would fall below the bin's w of 7
-xswitcha sourcea qmoden vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, microvolts at 20 na
-xswitchb sourceb qmode vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xswitcha
-xinvertp qmoden qmode vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvertn qmoden qmode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* qlow selects xqa and qhigh selects xqb, full-swing lines from the cascade's q-mode input; a pair of
+* same-bin devices differing by 4% sets the step, because a switched device of 4% of the q current
+* would fall below the bin's w of 7
+xswitcha sourcea qlow vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm, microvolts at 20 na
+xswitchb sourceb qhigh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xswitcha
 
 * cascodes
 * one native unit on vtau over each bias unit, so the three bias drains sit at one level
