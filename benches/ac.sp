@@ -4,7 +4,7 @@ hohtap ac: tap responses for the section fit
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param qhigh=0
+.param qlevel=0
 .param vdd0={vdd}
 
 vsig vsig 0 dc {vcm} ac 1

@@ -4,7 +4,7 @@ hohtap ac35: tap responses at the q 3.5 setting
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param qhigh=1
+.param qlevel=1
 .param vdd0={vdd}
 
 vsig vsig 0 dc {vcm} ac 1

@@ -1,7 +1,8 @@
 * hohtap interface: supply, reference, q mode, input drive and tap loads
-* each bench defines vsig (the source behind the 10 kOhm, against vss), qhigh (0 for q 2.8,
-* 1 for q 3.5) and vdd0 (the supply at t = 0); ramp, the supply's rise time, is 100 us, and the
-* host's ground sits on hohtap's vss, unless a row sets them
+* each bench defines vsig (the source behind the 10 kOhm, against vss), qlevel (the host's q-mode
+* level as a fraction of vdd over the host's ground, 0 for q 2.8 and 1 for q 3.5) and vdd0 (the
+* supply at t = 0); ramp, the supply's rise time, is 100 us, the host drives the qmode pin
+* (qopen 0), and the host's ground sits on hohtap's vss, unless a row sets them
 
 * interface settings, one value for every corner and sample
 .param vcm=1.14
@@ -9,6 +10,7 @@
 .param iref_err=0
 
 .param ramp=100u
+.param qopen=0
 .param ground_dc=0
 .param ground_ripple=0
 
@@ -26,8 +28,10 @@ vhost host 0 dc {ground_dc} sin(0 {ground_ripple / 2} 1meg)
 vreturn source vsig dc {ground_dc} sin(0 {ground_ripple / 2} 1meg)
 
 * q mode, a cmos level from the host's own 1.8 v logic through its 1 kohm driver
-bqmode qdrive host v = {qhigh} * v(vdd)
-rqmode qdrive qmode 1k
+* qopen = 1 disconnects the driver and leaves 100 gohm of leakage from the pin to vdd
+bqmode qdrive host v = {qlevel} * v(vdd)
+rqmode qdrive qmode {qopen ? 1e16 : 1k}
+rleak qmode vdd {qopen ? 100g : 1e16}
 
 * input through the source's 10 kOhm
 rsig source vin 10k

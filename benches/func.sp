@@ -4,7 +4,7 @@ hohtap func: selectivity of the tap currents at 1.41 kHz
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param qhigh=0
+.param qlevel=0
 .param vdd0={vdd}
 .param ftone=1.41k
 

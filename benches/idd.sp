@@ -4,7 +4,7 @@ hohtap idd: idle supply current after power-up
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param qhigh=0
+.param qlevel=0
 .param vdd0=0
 
 vsig vsig 0 dc {vcm}

@@ -4,7 +4,7 @@ hohtap startup: selectivity of the tap currents after power-up from a dead suppl
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param qhigh=0
+.param qlevel=0
 .param vdd0=0
 .param ftone=1.41k
 

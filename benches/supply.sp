@@ -4,7 +4,7 @@ hohtap supply: tap 8 dc level at both supply ends, and supply ripple at tap 8
 .include ../cells/hohtap_section.spice
 .include fixture.sp
 
-.param qhigh=0
+.param qlevel=0
 .param vdd0={vdd}
 
 vsig vsig 0 dc {vcm} ac 0

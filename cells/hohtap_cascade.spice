@@ -6,7 +6,9 @@
 xbias ibias vtau1 vtau2 vtau3 vtau4 vtau5 vtau6 vtau7 vtau8 vdd vss hohtap_bias
 
 * q-mode input, shared by every section
-xqmode qmode vtau8 qhigh qlow vdd vss hohtap_qmode
+* biased from vtau1, whose current density is eight times vtau8's, so its sinks put an eighth of the
+* gate area on the line that vtau8 would; line end 8's settling after power-up depends on its load
+xqmode qmode vtau1 qhigh qlow vdd vss hohtap_qmode
 
 * sections, 4 kHz down to 500 Hz
 xs1 vin vtap1 iout1 vtau1 qhigh qlow vdd vss hohtap_section

@@ -16,7 +16,8 @@ SWEEP_STEP = 0.005
 AC_SWEEP = "ac dec 100 50 20k"
 SOURCE_OHMS = "10k"
 TAP_LOAD = "sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-SUPPLY = ["vsupply vdd 0 {vdd}", "vground vss 0 0", "rqmode qmode vss 1k"]
+# the q lines held as the q-mode input holds them for Q 2.8
+SUPPLY = ["vsupply vdd 0 {vdd}", "vground vss 0 0", "rqhigh qhigh vss 1k", "rqlow qlow vdd 1k"]
 MAX_FIT_RESIDUAL = 0.02
 DRIVES = ("in", "v1", "out")
 
@@ -97,7 +98,7 @@ def run_open(folder, header, netlist, levels):
             f"vacv1{k} n1_{k} 0 dc {number(levels['v1'][k - 1])} ac 1",
             f"bout{k} outb{k} 0 v = {number(levels['out'][k - 1])} - v(x2)",
             f"vacout{k} out{k} outb{k} dc 0 ac 1",
-            f"xopen{k} in{k} out{k} iout{k} tau{k} qmode vdd vss n1_{k} hohtap_section_open",
+            f"xopen{k} in{k} out{k} iout{k} tau{k} qhigh qlow vdd vss n1_{k} hohtap_section_open",
             f"vamp{k} iout{k} load{k} 0",
             f"xload{k} load{k} load{k} vss vss {TAP_LOAD}",
         ]

@@ -223,9 +223,30 @@ def deck_includes(header, netlist, root=".", q35=False):
             raise MeasureError(f"include file {file} is missing")
         lines.append(f'.include "{file}"')
 
-    lines += [f".param qhigh={1 if q35 else 0}", ".param vdd0={vdd}"]
-    lines += [f".param {name}={number(value)}" for name, value in ground_settings().items()]
+    lines += [".param vdd0={vdd}"]
+    settings = {**q_settings(q35), **ground_settings()}
+    lines += [f".param {name}={number(value)}" for name, value in settings.items()]
     return lines
+
+
+def q_settings(q35=False):
+    """The host's q-mode level (a fraction of vdd) and whether the pin is left open, from a row's 'at'.
+
+    The level is 1 for the Q 3.5 benches and 0 otherwise, unless a row sets it.
+    """
+    settings = {"qlevel": 1.0 if q35 else 0.0, "qopen": 0.0}
+    for name in settings:
+        text = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if text is None:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_{name.upper()} {text!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"SIGNOFF_{name.upper()} {text!r} is not finite")
+        settings[name] = value
+    return settings
 
 
 def ground_settings():

@@ -4,7 +4,7 @@ import pytest
 from hohtap.burst import (SAMPLES_PER_CYCLE, burst, burst_end, burst_stop, envelope, headroom, headroom_figures, headroom_nodes,
                           pwl_lines, ripple, tap_ripples)
 from hohtap.linear import nominal_fns, simulate
-from hohtap.spice import MeasureError
+from hohtap.spice import MeasureError, q_settings
 
 
 def grid(f, cycles):
@@ -194,3 +194,19 @@ def test_headroom_nodes_of_a_section():
     assert devices["biasq_s2"] == ("xdut.xs2.biasq", "vss")
     assert devices["xa1_xep_s2"] == ("xdut.xs2.m1", "xdut.xs2.d1p")
     assert devices["xa2_xen_s2"] == ("vtap2", "xdut.xs2.d2n")
+
+
+# the q-mode pin from a row
+
+def test_q_settings(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_QLEVEL", raising=False)
+    monkeypatch.delenv("SIGNOFF_QOPEN", raising=False)
+    assert q_settings() == {"qlevel": 0.0, "qopen": 0.0}
+    assert q_settings(q35=True)["qlevel"] == 1.0
+    monkeypatch.setenv("SIGNOFF_QLEVEL", "0.7")
+    monkeypatch.setenv("SIGNOFF_QOPEN", "1")
+    assert q_settings() == {"qlevel": 0.7, "qopen": 1.0}
+    for bad in ["high", "inf", ""]:
+        monkeypatch.setenv("SIGNOFF_QLEVEL", bad)
+        with pytest.raises(MeasureError):
+            q_settings()

@@ -103,7 +103,7 @@ def test_lag_reads_the_phase():
 # the drawn section's netlist
 
 NETLIST = """* extracted
-.subckt hohtap_section vin vout iout vtau qmode vdd vss
+.subckt hohtap_section vin vout iout vtau qhigh qlow vdd vss
 X0 v1 vin tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 X1 v1 vss sky130_fd_pr__cap_mim_m3_1 l=57.6 w=57.6
 .ends hohtap_section
@@ -116,7 +116,7 @@ def test_open_section_exposes_v1(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     lines = model.open_section(netlist)
-    assert lines[0] == ".subckt hohtap_section_open vin vout iout vtau qmode vdd vss v1"
+    assert lines[0] == ".subckt hohtap_section_open vin vout iout vtau qhigh qlow vdd vss v1"
     assert lines[-1] == ".ends hohtap_section_open"
     assert len(lines) == 4
 
