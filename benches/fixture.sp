@@ -33,6 +33,12 @@ bqmode qdrive host v = {qlevel} * v(vdd)
 rqmode qdrive qmode {qopen ? 1e16 : 1k}
 rleak qmode vdd {qopen ? 100g : 1e16}
 
+* ngspice reaches an open pin's operating point by ramping the sources, and on the way the pin floats
+* high until the bias starts, then swaps every section's q switches at once, which fails to converge;
+* this conductance holds the open pin low below 99% of the supply, and is zero at the full supply and
+* after t = 0, where the pull-down alone sets the pin
+bhold qmode vss i = {qopen} * (time > 0 ? 0 : 1) * 1u * v(qmode) * max(0, 0.99 - v(vdd) / {vdd})
+
 * input through the source's 10 kOhm
 rsig source vin 10k
 
