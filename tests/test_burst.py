@@ -5,7 +5,7 @@ from hohtap.burst import (SAMPLES_PER_CYCLE, amplifier_separator, burst, burst_e
                           headroom_figures, headroom_nodes, thermal_voltage,
                           pwl_lines, ripple, tap_ripples)
 from hohtap.linear import nominal_fns, simulate
-from hohtap.spice import MeasureError
+from hohtap.spice import MeasureError, q_settings
 
 
 def grid(f, cycles):
@@ -235,3 +235,19 @@ def test_amplifier_separator(tmp_path):
         amplifier_separator(neither)
     with pytest.raises(MeasureError):
         amplifier_separator(tmp_path / "missing.spice")
+
+
+# the q-mode pin from a row
+
+def test_q_settings(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_QLEVEL", raising=False)
+    monkeypatch.delenv("SIGNOFF_QOPEN", raising=False)
+    assert q_settings() == {"qlevel": 0.0, "qopen": 0.0}
+    assert q_settings(q35=True)["qlevel"] == 1.0
+    monkeypatch.setenv("SIGNOFF_QLEVEL", "0.7")
+    monkeypatch.setenv("SIGNOFF_QOPEN", "1")
+    assert q_settings() == {"qlevel": 0.7, "qopen": 1.0}
+    for bad in ["high", "inf", ""]:
+        monkeypatch.setenv("SIGNOFF_QLEVEL", bad)
+        with pytest.raises(MeasureError):
+            q_settings()
