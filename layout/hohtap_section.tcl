@@ -15,8 +15,6 @@ array set size {
     qb          {8.2 10}
     dummy       {7.1 4}
     switch      {1 0.5}
-    invertp     {0.42 1}
-    invertn     {0.42 1}
     cascode     {0.6 12}
     cap         {55 55}
 }
@@ -34,8 +32,6 @@ set kind(qa)          sky130_fd_pr__nfet_01v8_lvt
 set kind(qb)          sky130_fd_pr__nfet_01v8_lvt
 set kind(dummy)       sky130_fd_pr__nfet_01v8_lvt
 set kind(switch)      sky130_fd_pr__nfet_01v8
-set kind(invertn)     sky130_fd_pr__nfet_01v8
-set kind(invertp)     sky130_fd_pr__pfet_01v8
 set kind(equaliser)   sky130_fd_pr__nfet_05v0_nvt
 set kind(cascode)     sky130_fd_pr__nfet_05v0_nvt
 set kind(mirror)      sky130_fd_pr__pfet_01v8_lvt
@@ -350,7 +346,7 @@ set bias_rows {
     {{dummy_1l dummy} {tau1_3 tau1} {qa qa} {qb qb} {tau1_4 tau1} {dummy_1r dummy}}
     {{dummy_2l dummy} {tau1_5 tau1} {tau2_2 tau2} {qc_2 qc} {tau1_6 tau1} {dummy_2r dummy}}
 }
-set mode_group [list {switcha switch} 1.0 {switchb switch} 1.0 {invertn invertn} $group_gap {invertp invertp}]
+set mode_group [list {switcha switch} 1.0 {switchb switch}]
 set amplifier_row [list \
     {dp1 diode} {mp1 pair} {mn1 pair} {dn1 diode} {mp3 narrow} {mn3 narrow} {start1 start} {start2 start} $group_gap \
     {ep1 equaliser} $native_gap {en1 equaliser} $native_gap {en2 equaliser} $native_gap {ep2 equaliser} \
@@ -379,8 +375,8 @@ lassign $terminal(cap,capm) mx1 my1 mx2 my2
 lassign $terminal(cap,strip) sx1 sy1 sx2 sy2
 set plate_edge [expr {$cap_reach - ($mx2 + $sx1) / 2.0}]
 
-# risers on the left, then the bias group; the q mode group follows it in row 1,
-# short of the vdd and vss risers on the right
+# risers on the left, then the bias group; the q mode switches follow it in row 1,
+# short of the vss riser on the right
 set riser_nets {bias1 bias2 biasq vtau}
 set bias_left [expr {$plate_edge + $pitch * ([llength $riser_nets] + 1)}]
 set row1 [concat [lindex $bias_rows 1] 1.0 $mode_group]
@@ -390,7 +386,7 @@ set centre [expr {$width / 2.0}]
 
 # channels 1 and 2 are made equal, so the three bias rows lie at one pitch
 set lower_tracks {vss bias1 biasq bias2 vtau}
-set middle_tracks {sourcea sourceb biasq {bias1 qmoden} {vtau qmode} {bias2 vdd} vss}
+set middle_tracks {sourcea sourceb biasq {bias1 qlow} {vtau qhigh} bias2 vss}
 set bias_channel [expr {max([channel_height $lower_tracks], [channel_height $middle_tracks])}]
 
 set y0 0.4
@@ -455,21 +451,13 @@ foreach name [lsort [array names bias_drops]] {
     }
 }
 
-# q mode: xqa's switch on the inverted level, xqb's on qmode itself
+# q mode switches, xqa's on qlow and xqb's on qhigh
 foreach {name side end net jog} {
-    switcha L top sourcea -0.45  switcha G top qmoden 0  switcha R top vss 0.45
-    switchb L top sourceb -0.45  switchb G top qmode 0   switchb R top vss 0.45
-    invertn L top qmoden 0       invertn G top qmode 0   invertn R top vss 0
-    invertp L top qmoden 0       invertp G top qmode 0   invertp R top vdd 0
+    switcha L top sourcea -0.45  switcha G top qlow 0   switcha R top vss 0.45
+    switchb L top sourceb -0.45  switchb G top qhigh 0  switchb R top vss 0.45
 } {
     drop $name $side $end $net $jog
 }
-
-# the inverter's n well on its own source
-lassign [strip invertp R] x ys1 ys2
-set ring [expr {[lindex $origin(invertp) 0] + [lindex $frame(invertp) 2]}]
-hwire metal1 $x $ring [expr {($ys1 + $ys2) / 2.0}] 0.23
-paint_via viali $ring [expr {($ys1 + $ys2) / 2.0}]
 
 # amplifier row, pairs and diodes in two fingers with the outer strips on the source diode's net
 foreach name {dp1 mp1 mn1 dn1 dp2 mp2 mn2 dn2} {
@@ -552,20 +540,18 @@ drop_at $x $track(6,vdd) 7 vdd
 lappend reach(6,vdd) $x
 
 # risers: the bias nets on the left, vss on both outer edges where the capacitors' bottom plates
-# come down, and vdd for the inverter on the right
+# come down
 set x [expr {$plate_edge + $pitch}]
 foreach net $riser_nets {
     riser $x $net [dict get {bias1 {1 2 3} bias2 {1 2 5} biasq {1 2 5} vtau {1 2 3 5}} $net]
     set x [expr {$x + $pitch}]
 }
 set plate_right [expr {$width - $plate_edge}]
-set supply_right [expr {$plate_right - 2 * $pitch}]
 set ring_top [expr {[lindex $origin(dummy_2l) 1] + [lindex $frame(dummy) 1]}]
 # the bottom plates' vss vias just inside the capacitors' lower edge
 set plate_via [expr {max($track(2,vss) + 0.7, $cap_bottom + 1.0)}]
 riser $plate_edge vss {0 1 2} [expr {max($ring_top, $plate_via) - $track(2,vss)}]
 riser $plate_right vss {0 2} [expr {$plate_via - $track(2,vss)}]
-riser $supply_right vdd {2 7}
 foreach x [list $plate_edge $plate_right] {
     paint_via via2 $x $plate_via
 }
@@ -595,7 +581,7 @@ foreach {name net flip} {c1 v1 -1 c2 vout 1} {
 }
 
 # tracks and rails, the ports' tracks run to the edge
-set edges {5,vin left 5,vtau left 2,qmode right 6,vout right 7,iout right 0,vss both 7,vdd both}
+set edges {5,vin left 5,vtau left 2,qhigh right 2,qlow right 6,vout right 7,iout right 0,vss both 7,vdd both}
 foreach key [array names reach] {
     lassign [split $key ,] channel net
     set xs [lsort -real $reach($key)]
@@ -652,7 +638,7 @@ foreach name {mdc1 md1 mo1 moc1 mdc2 md2 mo2 moc2} {
 }
 
 # ports
-foreach net {vin vout iout vtau qmode vdd vss} {
+foreach net {vin vout iout vtau qhigh qlow vdd vss} {
     lassign $port($net) x y
     box values [internal $x] [internal $y] [internal $x] [internal $y]
     label $net c metal1
