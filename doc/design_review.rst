@@ -271,3 +271,79 @@ findings as listed. Findings 17 and 19 remain open rows in signoff/pending.
        mean Q. Capacitance by position is not yet built.
      - noise row (attempt 4 in the design records), listed in
        signoff/pending
+
+Review of the second design
+---------------------------
+
+The second design of the section was reviewed by reading its netlists,
+benches and records, with short runs on a scratch copy and one run of CI on
+a clean clone. The findings below are answered as listed. Finding 23 stays
+an open row, and finding 24 keeps the noise row open without a claim that
+it is out of reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The qmode pin changed Q inside a logic low and drew microamps
+       between the rails: at ff_hot section 8 oscillated with the pin at
+       0.3 V, the supply rose to 17.1 uA at 0.8 V, and a pin left open had
+       no defined state. One switch's gate was the pin itself and the
+       other came from a minimum inverter, so both Q devices conducted
+       between about 0.2 and 0.75 V.
+     - blocks use
+     - One q-mode input for the cascade, hohtap_qmode: a Schmitt stage
+       whose every static path is starved to under a nanoampere from
+       vtau1, with trips between 0.44 and 0.6 vdd at every corner, then
+       full-swing qhigh and qlow lines to every section's switches, and a
+       weak pull-down on the pin. The inverter in each section is gone.
+     - rows q_mode_low, q_mode_high (stretch), q_mode_open, supply_mode
+       and qmode_edge at every corner; fault
+       tests/faults/q_mode_switch_swapped.patch (row q_section_s1)
+   * - 23
+     - The headroom row missed the devices that run out first: section
+       1's A2 pair device xmp fell to 26.1 mV at ss_cold during the
+       section-1 burst, under the 30.2 mV of the equaliser that the row
+       read, and at ff_hot the row read a diode-connected device.
+     - costs margin
+     - The burst bench probes every pair device of A1, A2 and A3 in
+       sections 1 to 3 beside the cascodes, bias units and mirror-side
+       equalisers, leaves out diode-connected devices, and the row holds
+       the smallest to 4 U_T at the temperature of ss_cold and of ff_hot.
+       The design is not changed, so the row stays open.
+     - row burst_headroom (ss_cold and ff_hot), listed in signoff/pending
+   * - 24
+     - The noise row's pending line asked for out_of_reach while its own
+       records named an untried lever, capacitance by position.
+     - blocks release
+     - The pending line asks for no out_of_reach until capacitance and Q
+       by position are built and recorded.
+     - noise row, listed in signoff/pending
+   * - 25
+     - The stretch burst was printed met from the nominal die only. Six of
+       eight fixed-seed samples of the Q 3.5 burst at section 1 at ff_hot
+       left more than 1 mVpp, each ring decaying.
+     - costs trust
+     - The README and the datasheet say that the stretch burst row is met
+       on nominal devices only, and ``make burst35-samples`` runs the Q 3.5
+       burst at section 1 over 40 fixed-seed samples at each corner,
+       outside CI.
+     - ``make burst35-samples``, its result in the README's design records
+   * - 26
+     - CI depended on an idle machine. On a busy machine the ground bench's
+       1 MHz ripple runs, about 17 minutes each when idle, overran the
+       30-minute limit of one command, and idle CI took 44 minutes.
+     - blocks landing on a busy machine
+     - The ground bench is split into ground_q and ground_burst, each
+       figure its own run. The rippled burst runs on a 200 ns step and the
+       idle current is taken from the operating point over a 2 ms record,
+       with a drift row that a failed operating point would break. Benches
+       save only the nodes that their figures read.
+     - the CI run's wall time and its longest run, in the README; rows
+       supply_settled and supply_settled_samples

@@ -636,3 +636,57 @@ Fix
    samples is 0.076. Halving line end 8's compensation capacitor settled it too but left
    48 degrees of phase margin at ff_hot. Line end 1's compensation went from
    1.8 to 3.9 pF to keep 60 degrees with the lighter load.
+
+The q-mode pin set Q inside a logic low
+---------------------------------------
+
+Symptom
+   At ff_hot a pin at 0.3 V left section 8 oscillating, 0.8 V drew 17 uA,
+   and an undriven pin had no state.
+
+Cause
+   xswitchb's gate was the pin itself, fully on at about 0.2 V at ff_hot,
+   while the in-section minimum inverter turned xswitcha off only near
+   0.75 V, so both Q devices conducted in between and the inverter drew
+   crowbar current.
+
+Fix
+   One starved Schmitt input for the whole cascade drives full-swing qhigh
+   and qlow lines, with trips between 0.44 and 0.6 vdd and under a
+   nanoampere at a valid level, and a pull-down on the pin.
+
+An open qmode pin failed the operating point
+--------------------------------------------
+
+Symptom
+   With the pin open, the ac bench found no operating point at ff_hot and
+   fell back to a transient one at ss_cold, which collapsed line end 8 and
+   failed the fit.
+
+Cause
+   ngspice ramps the sources to reach the operating point. On the way the
+   open pin floats high until the bias starts, then every section's q
+   switches swap at once, and the solver fails there.
+
+Fix
+   The fixture holds an open pin low through a conductance that acts only
+   below 99% of the supply and before t = 0, so it is zero at the solution
+   and in every transient. The pull-down alone sets the pin there.
+
+Wide pfets mirrored less current
+--------------------------------
+
+Symptom
+   In the q-mode input's first sizing, a pfet_01v8 source of W = 4.2 um
+   carried less current than one of W = 0.42 um at the same gate voltage,
+   and the Schmitt stage's trips moved with it.
+
+Cause
+   In weak inversion the kit's pfet_01v8 model carries less current at a
+   fixed vsg at W = 4.2 um than at W = 0.42 um (a scratch sweep of the
+   input's devices). The model's width bins were not traced further.
+
+Fix
+   Every mirroring pfet of the input is W = 0.42 um, and its ratios are set
+   by length and count. The longest nfet_01v8 is L = 16 um, because W =
+   0.42 um and L = 20 um fails the operating point at ss and 0 C.
