@@ -143,13 +143,13 @@ def pwl_lines(f):
     return spice_pwl_lines("vburst", "vburst", time, value, digits=6)
 
 
-def run_burst(folder, includes, f, devices=(), step=None):
+def run_burst(folder, includes, f, devices=(), step=None, save_v1=True):
     """The burst transient: taps, v1 of every section and the drain and source nodes of the given devices.
 
-    step defaults to SAMPLES_PER_CYCLE points a cycle of f.
+    step defaults to SAMPLES_PER_CYCLE points a cycle of f. Without save_v1, v1 is not saved and comes back empty.
     """
     taps = [f"vtap{k}" for k in range(1, SECTIONS + 1)]
-    inner = [f"xdut.xs{k}.v1" for k in range(1, SECTIONS + 1)]
+    inner = [f"xdut.xs{k}.v1" for k in range(1, SECTIONS + 1)] if save_v1 else []
     nodes = taps + inner
     nodes += [node for _, drain, source in devices for node in (drain, source)]
     nodes = list(dict.fromkeys(nodes))

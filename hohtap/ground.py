@@ -7,7 +7,7 @@ from scipy import optimize, signal
 from .burst import burst_end, ripple, run_burst, section_fn
 from .fit import fit_cascade
 from .linear import Q_NOMINAL, SECTIONS, cascade_state_space, nominal_fn
-from .spice import (MeasureError, deck_includes, environment, ground_settings, number, require,
+from .spice import (MeasureError, deck_includes, environment, ground_settings, number, print_figures, require,
                     run_analysis, run_transient)
 
 RIPPLE_PERIOD = 1e-6
@@ -165,30 +165,38 @@ def step_q(folder, includes):
     return cascade_step_fit(time, vin, np.array(taps), STEP_START)
 
 
-def main():
-    try:
+def q_figures(folder, includes):
+    # ngspice's ac analysis cannot carry the ripple, so Q then comes from a transient
+    rippled = ground_settings()["ground_ripple"] != 0
+    fns, qs = step_q(folder, includes) if rippled else ac_q(folder, includes)
+    figures = [("q_mean", qs.mean())]
+    for k in range(SECTIONS):
+        figures += [(f"q{k + 1}", qs[k]), (f"fn{k + 1}_hz", fns[k])]
+    return figures
+
+
+def burst_figures(folder, includes):
+    rippled = ground_settings()["ground_ripple"] != 0
+    f = section_fn(folder, includes, 1)
+    time, _, taps, _ = run_burst(folder, includes, f, step=RIPPLE_STEP if rippled else None, save_v1=False)
+    return [("ripple_mvpp", 1e3 * ripple(time, taps, burst_end(f), f)), ("fn_hz", f)]
+
+
+FIGURES = {"q": q_figures, "burst": burst_figures}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in FIGURES:
+        print(f"ground: arguments {' '.join(argv)!r}, where one of {', '.join(FIGURES)} is needed", file=sys.stderr)
+        return 2
+
+    def compute():
         header, netlist, folder = environment("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
         Path(folder).mkdir(parents=True, exist_ok=True)
-        includes = deck_includes(header, netlist)
+        return FIGURES[argv[0]](folder, deck_includes(header, netlist))
 
-        # ngspice's ac analysis cannot carry the ripple, so Q then comes from a transient
-        rippled = ground_settings()["ground_ripple"] != 0
-        fns, qs = step_q(folder, includes) if rippled else ac_q(folder, includes)
-
-        f = section_fn(folder, includes, 1)
-        time, _, taps, _ = run_burst(folder, includes, f, step=RIPPLE_STEP if rippled else None)
-        worst = ripple(time, taps, burst_end(f), f)
-    except MeasureError as error:
-        print(f"ground: {error}", file=sys.stderr)
-        return 1
-
-    print(f"q_mean = {number(qs.mean())}")
-    print(f"ripple_mvpp = {number(1e3 * worst)}")
-    print(f"fn_hz = {number(f)}")
-    for k in range(SECTIONS):
-        print(f"q{k + 1} = {number(qs[k])}")
-        print(f"fn{k + 1}_hz = {number(fns[k])}")
-    return 0
+    return print_figures("ground", compute)
 
 
 if __name__ == "__main__":
