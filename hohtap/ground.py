@@ -12,6 +12,10 @@ from .spice import (MeasureError, deck_includes, environment, ground_settings, n
 
 RIPPLE_PERIOD = 1e-6
 RIPPLE_STEP = 100e-9
+
+# the burst figure is a peak-to-peak long after the swing, where the ripple itself leaves a few uVpp
+# on the taps, so five points a ripple period serve; from ten, it moved by 0.006 mVpp at most
+BURST_STEP = 200e-9
 POINTS_PER_PERIOD = 10
 STEP_START = 0.3e-3
 STEP_RISE = 20e-6
@@ -178,7 +182,7 @@ def q_figures(folder, includes):
 def burst_figures(folder, includes):
     rippled = ground_settings()["ground_ripple"] != 0
     f = section_fn(folder, includes, 1)
-    time, _, taps, _ = run_burst(folder, includes, f, step=RIPPLE_STEP if rippled else None, save_v1=False)
+    time, _, taps, _ = run_burst(folder, includes, f, step=BURST_STEP if rippled else None, save_v1=False)
     return [("ripple_mvpp", 1e3 * ripple(time, taps, burst_end(f), f)), ("fn_hz", f)]
 
 
