@@ -29,6 +29,7 @@ GROUPS = [
     ("Large-signal stability", ["burst", "burst_samples", "burst_headroom"]),
     ("Tuning", ["fn_monotonic", "fn_first", "fn_last", "fn_first_ibias_limits", "fn_last_ibias_limits"]),
     ("Q", ["q_mean", "q_sigma_s*", "q_section_s*", "section_q"]),
+    ("Q mode", ["q_mode_low", "q_mode_open", "supply_mode", "qmode_edge", "q_mode_high"]),
     ("Host ground", ["ground_q", "ground_q_ripple", "ground_burst", "ground_burst_ripple"]),
     ("Linearity", ["thd"]),
     ("Noise", ["noise"]),
@@ -43,7 +44,12 @@ OTHER_GROUP = "Other rows"
 LABELS = {
     "burst": "burst ripple at the taps, a burst at each section's fn",
     "burst_samples": "burst ripple at the taps, a burst at section 1's fn, each sample",
-    "burst_headroom": "smallest drain-source voltage of the cascodes, bias units and equalisers of sections 1 to 3 in the section-1 burst",
+    "burst_headroom": "smallest drain-source voltage of the cascodes, bias units, pair devices and mirror-side equalisers of sections 1 to 3 in the section-1 burst, in thermal voltages",
+    "q_mode_low": "mean section Q with qmode at 0.3 vdd",
+    "q_mode_open": "mean section Q with qmode left open",
+    "q_mode_high": "stretch: mean section Q with qmode at 0.7 vdd",
+    "supply_mode": "supply current with qmode at 0.3 vdd and 0.7 vdd",
+    "qmode_edge": "largest tap peak-to-peak 20 to 25 ms after a 10 ms qmode edge, rising and falling",
     "ground_q": "mean section Q with the host's ground 10 mV above and below vss",
     "ground_q_ripple": "mean section Q with 10 mVpp at 1 MHz on the host's ground",
     "ground_burst": "section-1 burst ripple with the host's ground 10 mV above and below vss",
@@ -72,7 +78,7 @@ LABELS = {
     "stability": "phase margin of the line-end loops and the wide OTA follower",
     "startup": "selectivity after power-up from 0 V, 100 us and 10 ms ramps",
     "q35_mean": "mean section Q at the Q 3.5 setting",
-    "burst35": "burst ripple at the Q 3.5 setting",
+    "burst35": "burst ripple at the Q 3.5 setting, nominal devices only (over mismatch see the README's design records)",
 }
 PATTERN_LABELS = [
     (r"q_sigma_s(\d+)", "sigma of Q over mean, section {}"),
