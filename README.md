@@ -24,14 +24,18 @@ source on the section's own vss and every unit under its own native cascode
 unit on vtau, so the ratio of their currents does not move over the corners.
 The Q-mode pin qmode is a logic input: low selects one Q device (Q 2.8),
 high selects a second device of 14% more width in its place (Q 3.5), through
-two nfet switches and an inverter in each section. No analog voltage sets
-Q, so a host ground that sits off hohtap's vss leaves Q where it is. Both
+two nfet switches in each section. One q-mode input for the whole cascade
+takes the pin. It is a Schmitt stage whose every static path is starved to
+under a nanoampere by devices on vtau1, and it drives full-swing qhigh and
+qlow lines to every section's switches, so each switch is hard on or hard
+off. A weak pull-down holds an open pin low. No analog voltage sets Q, so a
+host ground that sits off hohtap's vss leaves Q where it is. Both
 pair drains of every forward amplifier sit one native gate-source voltage
 under its output, so the tap DC level does not follow vdd and a large swing
 barely shifts it.
 
 ```
-            qmode (logic low for Q 2.8, high for Q 3.5)
+ qmode -->[ q-mode input ]--> qhigh, qlow (full swing, to every section)
              |              |                         |
  vin --->[ section 1 ]-->[ section 2 ]--> ... -->[ section 8 ]
              |    |         |    |                    |    |
@@ -134,7 +138,7 @@ ripple runs (about 17 minutes each).
 | vss | hohtap's ground. The host's ground (the return of vin's source, of ibias and of the qmode level) may sit 10 mV above or below it and carry 10 mVpp at 1 MHz against it. |
 | vin | 1.14 V common mode plus signal, from a source of 10 kOhm or less |
 | ibias | PTAT reference current of 5 nA x T/300.15 K within 5%, drawn from vdd into the pin. The block holds the pin at least 0.75 V under vdd, so a source that gives nothing within 0.2 V of vdd serves. |
-| qmode | 1.8 V CMOS logic level referred to the host's ground, from a driver of 1 kOhm or less: low for Q 2.8, high for Q 3.5. The pin draws only gate current. |
+| qmode | CMOS logic level referred to the host's ground, from a driver of 1 kOhm or less: low (0.3 vdd or less) for Q 2.8, high (0.7 vdd or more) for Q 3.5. The input switches between 0.44 and 0.60 vdd with 76 to 178 mV of hysteresis (see the design records). A weak pull-down, which takes 0.1 to 0.2 nA from a host that holds the pin high, selects Q 2.8 when the pin is left open. |
 | vtap1 to vtap8 | tap voltages, each loaded by the next section and at most 10 fF |
 | iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink |
 
@@ -153,8 +157,9 @@ with the host's reference applied, after supply ramps of 100 us and 10 ms.
 | hohtap_ota_narrow | inp inn drainp drainn tail vss | nfet_01v8_lvt pair on a wide OTA's equalised drains |
 | hohtap_tap | mir iout vdd | scaled unidirectional current copy |
 | hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end replicas under the section's native cascode, self-cascoded 1:8 mirror, line-end drivers, start-up from vdd, tilt line of seven res_high_po segments |
-| hohtap_section | vin vout iout vtau qmode vdd vss | A1 and A3 on one pair of drains, A2, the bias group (six tau1 units, two tau2 units, two common Q units, xqa for Q 2.8 and xqb for Q 3.5) under eleven native cascode units, the q-mode switches and inverter, two 6.05 pF cap_mim_m3_1, tap copy |
-| hohtap_cascade | vin qmode ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias and eight sections |
+| hohtap_qmode | qmode vtau qhigh qlow vdd vss | Schmitt stage starved from vtau (a pull-down leg of two gate-source drops, a pull-up leg of four long pfets, a keeper from qhigh for the hysteresis), starved drivers of qhigh and qlow, pull-down on the pin |
+| hohtap_section | vin vout iout vtau qhigh qlow vdd vss | A1 and A3 on one pair of drains, A2, the bias group (six tau1 units, two tau2 units, two common Q units, xqa for Q 2.8 and xqb for Q 3.5) under eleven native cascode units, the q-mode switches on qlow and qhigh, two 6.05 pF cap_mim_m3_1, tap copy |
+| hohtap_cascade | vin qmode ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias, q-mode input on vtau1 and eight sections |
 
 ## Design records
 
@@ -182,11 +187,15 @@ made on the first design of the section and were not rerun on the second.
   1.23, 1.42 and 0.59 mV.
 - Headroom under the burst. The burst bench prints the smallest
   drain-source voltage over the whole record of every tail cascode, bias
-  unit and drain equaliser of sections 1 to 3, and the project row
-  burst_headroom holds the smallest of them to 94 mV (4 U_T at 0 C) during
-  the section-1 burst at ss_cold. The table gives section 1 at ss_cold
-  (`signoff sim signoff/hohtap.toml burst --corner ss_cold --schematic
-  --samples 0 --at section=1` and the same bench on scratch copies).
+  unit, pair device of A1, A2 and A3 and mirror-side equaliser of sections 1
+  to 3, leaving out diode-connected devices, and the project row
+  burst_headroom holds the smallest of them to 4 U_T at the corner's own
+  temperature (94 mV at 0 C, 118 mV at 70 C) during the section-1 burst at
+  ss_cold and ff_hot. The attempts below were made while the row read the
+  cascodes, bias units and equalisers alone. The table gives section 1 at
+  ss_cold (`signoff sim signoff/hohtap.toml burst --corner ss_cold
+  --schematic --samples 0 --at section=1` and the same bench on scratch
+  copies).
 
   | device | first design (W10/L4 cascodes) | L = 20 units, W0.5/L12 cascode units | as built (L = 10 units, W0.6/L12 cascode units, mirrors W10/L16) |
   |---|---|---|---|
@@ -210,6 +219,35 @@ made on the first design of the section and were not rerun on the second.
   widen by 7% to hold the mean Q, and Q then fell from 3.08 in section 1 to
   2.48 in section 8 at ff_hot and to a mean of 2.55 at ss_cold (scratch
   copy, schematic).
+  With every pair device probed, the same design reads 26.3 mV (1.11 U_T) at
+  ss_cold and 28.4 mV (0.96 U_T) at ff_hot, from A2's xmp in section 1 near
+  the input's peak. At ss_cold A3's xmn follows at 28.2 mV, A1's xep at
+  30.1 mV, A3's xmp at 36.4 mV and A1's xmp at 38.1 mV, while the tail
+  cascodes keep 105 mV and the bias units 111 mV; at ff_hot the bias units
+  keep 128 mV (`signoff sim signoff/hohtap.toml burst --corner C
+  --samples 0 --at section=1`, extracted section, before the q-mode input
+  was added, which changes no device of the signal path). The three
+  attempts stand and no fourth was made, so the row stays in
+  signoff/pending.
+- Q-mode input. A scratch testbench swept the pin of hohtap_qmode
+  (schematic) from 0 to 0.3, 0.7 and 1 vdd and back with 20 ms ramps and
+  holds, with eight sections' switch gates and 50 fF on each line, and took
+  each trip where qhigh crosses vdd/2. Nominal devices:
+
+  | corner | rising trip | falling trip | hysteresis | supply at 0.3 / 0.7 vdd | peak on the slow edge | pin current, host high |
+  |---|---|---|---|---|---|---|
+  | tt | 0.523 vdd | 0.470 vdd | 95 mV | 0.16 / 0.13 nA | 1.8 nA | 0.15 nA |
+  | ss_cold | 0.557 vdd | 0.447 vdd | 178 mV | 0.09 / 0.08 nA | 0.6 nA | 0.09 nA |
+  | ff_hot | 0.593 vdd | 0.532 vdd | 121 mV | 0.60 / 0.24 nA | 2.9 nA | 0.22 nA |
+
+  Over 12 fixed-seed samples at each corner the trips stayed within 0.442
+  and 0.600 vdd, the hysteresis was at least 76 mV, the supply at 0.3 vdd
+  at most 0.66 nA and the peak on the slow edge at most 3.2 nA. qhigh and
+  qlow sit within 0.4 mV of the rails. With the pin open and only 100 GOhm
+  to vdd, the operating point puts it at 4 to 7 mV. The cell takes its bias
+  from vtau1, where its 44 um2 of gate is a twentieth of a section's load,
+  because vtau8 would need eight times the area and line end 8 is the slow
+  one to settle. The loop bench does not include that load.
 - Supply and tap 8 level. The supply bench (sign-off run) puts tap 8 within
   7.2 mV of vin at 1.62 and 1.98 V at every corner, and moves it by 1.66 to
   1.83 mV over that supply range, where the first cut moved it by about
@@ -403,7 +441,7 @@ stand in seven rows.
 | cascodes, upper | xcasq_1 to xcasq_3, xcas2_1, xcas2_2, set in by half a unit |
 | cascodes, lower | xcas1_1 to xcas1_6 |
 | bias, upper | dummy, xtau1_5, xtau2_2, xqc_2, xtau1_6, dummy |
-| bias, middle | dummy, xtau1_3, xqa, xqb, xtau1_4, dummy, then the q-mode switches xswitcha and xswitchb and the inverter |
+| bias, middle | dummy, xtau1_3, xqa, xqb, xtau1_4, dummy, then the q-mode switches xswitcha and xswitchb |
 | bias, lower | dummy, xtau1_1, xqc_1, xtau2_1, xtau1_2, dummy |
 
 The twelve bias devices form a common centroid of three rows by four
@@ -431,7 +469,7 @@ run up past the capacitors' lower edge.
 | vin, vtau | metal1, channel under the amplifier row, left edge |
 | vout | metal1, channel over the amplifier row, right edge |
 | iout | metal1, over the mirror row, right edge |
-| qmode | metal1, channel over the middle bias row, right edge |
+| qhigh, qlow | metal1, channel over the middle bias row, right edge |
 | vdd | metal1 rail on the mirror row's outer guard ring, full width |
 | vss | metal1 rail on the lower bias row's outer guard ring, full width |
 
@@ -455,7 +493,7 @@ The configuration gives those positions in its own include,
 benches/section_served.spi, which today names 1 and 8 because one drawn
 section serves the whole cascade. A section at the same bias, itself driven
 through 10 kOhm from the 1.14 V common mode, drives the section under test,
-a third section loads it, and qmode is held low through 1 kOhm to vss. A
+a third section loads it, and qhigh and qlow are held at vss and vdd through 1 kOhm each, as the q-mode input drives them. A
 second-order fit of vout over vin gives Q and fn.
 
 | corner | position | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
