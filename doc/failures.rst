@@ -690,3 +690,25 @@ Fix
    Every mirroring pfet of the input is W = 0.42 um, and its ratios are set
    by length and count. The longest nfet_01v8 is L = 16 um, because W =
    0.42 um and L = 20 um fails the operating point at ss and 0 C.
+
+The ground bench overran the time-out on a busy machine
+-------------------------------------------------------
+
+Symptom
+   A clean-clone CI run on a machine with four other simulations ended in
+   SIGNOFF FAIL, because the ground bench's three runs under the 1 MHz
+   ripple did not finish inside signoff's 30 minutes for one command.
+   Idle, each took about 17 minutes and the whole CI 44.
+
+Cause
+   Each run held a 5 ms step record and a burst record of 11 to 14 ms, both
+   on a 100 ns step, in one command, and the idle-current bench ran 60 ms
+   from a dead supply for each of 41 runs.
+
+Fix
+   The mean Q and the burst are separate benches. The rippled burst runs
+   on a 200 ns step (5.0 to 7.0 minutes on one core, its figure within
+   0.006 mVpp of the 100 ns record at every corner), and the idle current
+   is the mean of the second millisecond of a 2 ms record from the
+   operating point, with a drift row that a failed operating point would
+   break.
