@@ -279,7 +279,10 @@ The second design of the section was reviewed by reading its netlists,
 benches and records, with short runs on a scratch copy and one run of CI on
 a clean clone. The findings below are answered as listed. Finding 23 stays
 an open row, and finding 24 keeps the noise row open without a claim that
-it is out of reach.
+it is out of reach. Findings 22 and 26 are not closed: the CI run at
+15e20a3 ended in SIGNOFF FAIL, because the operating point failed on three
+ff_hot dies with the new q-mode input (see doc/failures.rst), and it took
+60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -346,4 +349,6 @@ it is out of reach.
        with a drift row that a failed operating point would break. Benches
        save only the nodes that their figures read.
      - the CI run's wall time and its longest run, in the README; rows
-       supply_settled and supply_settled_samples
+       supply_settled and supply_settled_samples. Still open: the CI run
+       at 15e20a3 took 60 minutes, most of it in 168 burst runs of about
+       95 s each on a fully loaded machine

@@ -712,3 +712,31 @@ Fix
    is the mean of the second millisecond of a 2 ms record from the
    operating point, with a drift row that a failed operating point would
    break.
+
+The q-mode input defeated the operating point on three dies
+-----------------------------------------------------------
+
+Symptom
+   In the CI run at 15e20a3, the ac bench at ff_hot found no -90 degree
+   point in section 1 on samples 20, 34 and 40 (12 of its runs, and the
+   section-1 burst on samples 34 and 40), so the mismatch rows of the ac
+   bench had runs without a value and the run ended in SIGNOFF FAIL. Every
+   such run's log shows gmin and source stepping failing, then the
+   transient operating point. On sample 20 that point has vtau8 at 53 mV
+   and taps 2 to 8 at 0.48 V.
+
+Cause
+   The operating point fails in the q-mode input. With the cell replaced by
+   two ideal sources on qhigh and qlow, sample 40's operating point
+   converges at once. The die itself starts: a 20 ms transient of sample 20
+   from a dead supply ends with vtau1 at 235 mV, vtau8 at 158 mV and tap 8
+   at 1.146 V, as on nominal devices.
+
+Fix
+   Not found yet. A nodeset on qhigh and qlow mends sample 34 only;
+   nodesets on ibias, vtau1, vtau8 and the taps, more gmin and source
+   steps, and an .optran power-up mend none; rshunt = 1e13 mends sample 20
+   only. The next step is to find which of the cell's starved nodes leaves
+   the Jacobian near singular at ff_hot (the pull-down leg's drop node
+   hangs between two off devices while the pin is low) and to give it a
+   defined level in the cell.
