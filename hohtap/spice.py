@@ -229,15 +229,13 @@ def deck_includes(header, netlist, root=".", q35=False):
     return lines
 
 
-def q_settings(q35=False):
-    """The host's q-mode level (a fraction of vdd) and whether the pin is left open, from a row's 'at'.
-
-    The level is 1 for the Q 3.5 benches and 0 otherwise, unless a row sets it.
-    """
-    settings = {"qlevel": 1.0 if q35 else 0.0, "qopen": 0.0}
-    for name in settings:
+def row_settings(defaults):
+    """Each named setting from SIGNOFF_<NAME>, which a row's 'at' gives a command bench, else its default."""
+    settings = {}
+    for name, default in defaults.items():
         text = os.environ.get(f"SIGNOFF_{name.upper()}")
         if text is None:
+            settings[name] = default
             continue
         try:
             value = float(text)
@@ -249,19 +247,17 @@ def q_settings(q35=False):
     return settings
 
 
+def q_settings(q35=False):
+    """The host's q-mode level (a fraction of vdd) and whether the pin is left open.
+
+    The level is 1 for the Q 3.5 benches and 0 otherwise, unless a row sets it.
+    """
+    return row_settings({"qlevel": 1.0 if q35 else 0.0, "qopen": 0.0})
+
+
 def ground_settings():
-    """The host ground's offset and ripple, which a row's 'at' gives a command bench through its environment."""
-    settings = {}
-    for name in ("ground_dc", "ground_ripple"):
-        text = os.environ.get(f"SIGNOFF_{name.upper()}", "0")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"SIGNOFF_{name.upper()} {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"SIGNOFF_{name.upper()} {text!r} is not finite")
-        settings[name] = value
-    return settings
+    """The host ground's offset and ripple."""
+    return row_settings({"ground_dc": 0.0, "ground_ripple": 0.0})
 
 
 def number(value):
