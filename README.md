@@ -152,10 +152,13 @@ sections with the bias block and q-mode input as schematics, were all met:
 | section-1 burst, host's ground 10 mV off and with the 1 MHz ripple (mVpp) | at most 1 | 0.43 to 0.45 | 0.30 to 0.31 | 0.61 to 0.63 |
 
 The stretch burst in the Q 3.5 mode (0.67, 0.63 and 0.90 mVpp worst at
-tt, ss_cold and ff_hot in that run) is met on nominal devices only. On a
-scratch run of 8 samples at ff_hot six of eight exceeded 1 mVpp, and
-`make burst35-samples` runs it over 40 samples at each corner; it has not
-been run on this design yet.
+tt, ss_cold and ff_hot in that run) is met on nominal devices only.
+`make burst35-samples` (outside CI) runs the Q 3.5 burst at section 1 over
+40 fixed-seed samples at each corner. Run at 59178aa (extracted sections),
+it left 28, 30 and 25 of 40 samples over 1 mVpp at tt, ss_cold and ff_hot,
+the worst 4.08, 3.53 and 4.93 mVpp, each from sample 23. Like the
+40-sample burst at Q 2.8, this follows the DC shift that a die's mismatch
+builds up in the first sections, which the higher Q rings longer.
 
 That CI run took 60 minutes 26 seconds on 8 cores against an aim of 30.
 The sign-off of the cascade's configuration spent 3421 s in its rows and
