@@ -156,9 +156,10 @@ tt, ss_cold and ff_hot in that run) is met on nominal devices only.
 `make burst35-samples` (outside CI) runs the Q 3.5 burst at section 1 over
 40 fixed-seed samples at each corner. Run at 59178aa (extracted sections),
 it left 28, 30 and 25 of 40 samples over 1 mVpp at tt, ss_cold and ff_hot,
-the worst 4.08, 3.53 and 4.93 mVpp, each from sample 23. Like the
-40-sample burst at Q 2.8, this follows the DC shift that a die's mismatch
-builds up in the first sections, which the higher Q rings longer.
+the worst 4.08, 3.53 and 4.93 mVpp, each from sample 23. The cause was
+not traced on these dies. At Q 2.8 the same failure follows the DC shift
+that a die's mismatch builds up in the first sections (see Burst over
+mismatch, cause).
 
 That CI run took 60 minutes 26 seconds on 8 cores against an aim of 30.
 The sign-off of the cascade's configuration spent 3421 s in its rows and
