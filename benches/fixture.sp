@@ -24,8 +24,9 @@ bref vdd ibias i = {iref0} * (1 + {iref_err}) * (temper + 273.15) / 300.15 * (1 
 
 * the host's ground against hohtap's vss, a dc offset and a 1 mhz ripple
 * it returns the input source and the q mode level; the host's reference current comes from vdd
-vhost host 0 dc {ground_dc} sin(0 {ground_ripple / 2} 1meg)
-vreturn source vsig dc {ground_dc} sin(0 {ground_ripple / 2} 1meg)
+* a transient takes a sin source's own offset and not its dc value, so the offset is given twice
+vhost host 0 dc {ground_dc} sin({ground_dc} {ground_ripple / 2} 1meg)
+vreturn source vsig dc {ground_dc} sin({ground_dc} {ground_ripple / 2} 1meg)
 
 * q mode, a cmos level from the host's own 1.8 v logic through its 1 kohm driver
 * qopen = 1 disconnects the driver and leaves 100 gohm of leakage from the pin to vdd
@@ -38,6 +39,15 @@ rleak qmode vdd {qopen ? 100g : 1e16}
 * this conductance holds the open pin low below 99% of the supply, and is zero at the full supply and
 * after t = 0, where the pull-down alone sets the pin
 bhold qmode vss i = {qopen} * (time > 0 ? 0 : 1) * 1u * v(qmode) * max(0, 0.99 - v(vdd) / {vdd})
+
+* operating point
+* on a few mismatch samples at ff_hot, gmin and source stepping both fail, and ngspice's fallback, a
+* transient of 10 us, stops with the bias line half started (vtau1 0.49 v, vtau8 0.05 v); the bias
+* block's loops settle in a few milliseconds, so the fallback runs 20 ms, which lands within a
+* nanovolt of the point that 60 ms reaches; runs whose operating point converges never reach it
+.control
+optran 1 1 1 10u 20m 0
+.endc
 
 * input through the source's 10 kOhm
 rsig source vin 10k

@@ -11,6 +11,7 @@ vsig vsig 0 dc {vcm}
 
 * a failed operating point silently falls back to a transient one, which can leave the bias block
 * part way through its start-up, so the drift between the two halves of the record is printed too
+.options klu
 .tran 10u 2m 0 20u
 .save i(vsupply)
 .meas tran idd_early_na avg par('-1e9*i(vsupply)') from=0 to=1m

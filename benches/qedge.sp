@@ -19,6 +19,7 @@ vsig vsig 0 dc {vcm}
 
 * from the operating point at the start level; the window is 20 to 25 ms after the edge's end
 .save v(vtap1) v(vtap2) v(vtap3) v(vtap4) v(vtap5) v(vtap6) v(vtap7) v(vtap8)
+.options klu
 .tran 5u {qrise + 25m} 0 5u
 .meas tran tap1 pp v(vtap1) from={qrise + 20m} to={qrise + 25m}
 .meas tran tap2 pp v(vtap2) from={qrise + 20m} to={qrise + 25m}

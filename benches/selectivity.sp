@@ -1,6 +1,6 @@
 * the func tone's record and its measure: tap current swing over the last 10 ms of 30 ms
 
-.options method=gear
+.options method=gear klu
 .tran 10u 30m 0 10u
 
 .meas tran ipp1 pp i(vamp1) from=20m to=30m

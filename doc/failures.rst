@@ -733,10 +733,86 @@ Cause
    at 1.146 V, as on nominal devices.
 
 Fix
-   Not found yet. A nodeset on qhigh and qlow mends sample 34 only;
-   nodesets on ibias, vtau1, vtau8 and the taps, more gmin and source
-   steps, and an .optran power-up mend none; rshunt = 1e13 mends sample 20
-   only. The next step is to find which of the cell's starved nodes leaves
-   the Jacobian near singular at ff_hot (the pull-down leg's drop node
-   hangs between two off devices while the pin is low) and to give it a
-   defined level in the cell.
+   A nodeset on qhigh and qlow mends sample 34 only; nodesets on ibias,
+   vtau1, vtau8 and the taps, and more gmin and source steps, mend none;
+   rshunt = 1e13 mends sample 20 only. An .optran line was tried too, but
+   this ngspice ignores the dot form and takes only the optran command.
+   Where gmin and source stepping fail, ngspice's last resort is a
+   transient of only 10 us, which stops with the bias line half started
+   (on sample 34, vtau1 at 0.49 V, vtau8 at 53 mV and ibias at the host's
+   compliance limit). The fixture now gives the command
+   ``optran 1 1 1 10u 20m 0``, so that transient runs 20 ms. On sample 34
+   it ends with vtau1 at 239 mV and ibias at 1.205 V, within a nanovolt of
+   a 60 ms run. In ``signoff sim signoff/hohtap.toml ac --corner ff_hot
+   --samples 40`` all 120 mismatch runs then give a value. The seven runs
+   that reach the transient are the only ones whose ac.data changed, and
+   the other 117 are byte for byte as before. The qmode pin is driven to
+   0.3 or 0.7 of the supply in those runs, outside the input's hysteresis,
+   so the transient cannot leave the stage in the wrong state.
+
+Burst runs took three times the steps they needed
+-------------------------------------------------
+
+Symptom
+   A section-1 burst took 54 s on one idle core for 8839 time points,
+   although its 4.05 us step limit needs only about 3100. With 168 burst
+   runs, the CI run took an hour.
+
+Cause
+   The burst came from a PWL source with 64 points a cycle. Every point is
+   a breakpoint, and after each one ngspice restarts at a tenth of the
+   interval and takes several steps to grow back.
+
+Fix
+   The burst is now a behavioural source with the same raised-cosine
+   envelope and no breakpoints, and transients use KLU. The same run takes
+   3083 points and 20 s. Its ripple moved from 0.4362 to 0.4475 mVpp and
+   its least headroom from 26.74 to 26.69 mV. A run of the new source on a
+   quarter of the step gives 0.4409 mVpp and 26.66 mV, so both records are
+   within 1.5% of it. KLU alone changed the ripple by less than 1 nV.
+
+   The step limit was then raised to a 32nd of a cycle. Against the run on
+   a 256th of a cycle, the section-1 ripple at tt is 0.4413 against 0.4409
+   mVpp, and at ff_hot 0.6142 against 0.6209 mVpp, where a 64th gave 0.6297.
+   Section 8's ripple and every least headroom moved by under 0.1 mV.
+
+The host's ground offset never reached a transient
+--------------------------------------------------
+
+Symptom
+   The rippled Q runs of the ground bench at tt gave the same record, to
+   every digit, with the host's ground at -10 mV, 0 and +10 mV.
+
+Cause
+   The fixture gave the offset as the dc value of two sin sources whose
+   own offset was 0. A transient takes the sin source's offset and drops
+   the dc value, so every transient of the ground bench ran with the host's
+   ground on vss. The ac runs took the offset, so the burst's frequency
+   moved with it and hid the fault.
+
+Fix
+   Each sin source now carries the offset as its own offset too.
+
+Two operating points 1% apart at ff_hot
+---------------------------------------
+
+Symptom
+   With KLU in the idle-current deck, the current at ff_hot fell from
+   319.89 to 317.18 nA on nominal devices and from 320.28 to 317.57 nA
+   with qmode at 0.3 vdd, and the drift over the record fell from 0.23 nA
+   to under 0.001 nA. Q 3.5 mode did not move (320.85 nA).
+
+Cause
+   Not traced. With the sparse solver the operating point came from source
+   stepping or from the 20 ms transient, and with KLU from gmin stepping.
+   The two points differ by about 0.5 mV on the bias mirror's gate and
+   0.1 mV on comp8 and qlow, so every bias current differs by about 1%.
+   From the transient's point, a 500 ms record at qmode 0.3 vdd holds
+   320.28 nA to seven digits, so both are steady in ngspice.
+
+Fix
+   None in the design yet. The idle-current deck uses KLU. The supply rows
+   are judged at tt, where 42 of the 43 idle-current runs of the sign-off
+   run (nominal devices, both qmode levels and 40 samples) reached their
+   point by gmin stepping and sample 39 by source stepping, none by the
+   transient.

@@ -7,13 +7,14 @@ import numpy as np
 from .fit import SEARCH_SPAN, find_fn
 from .linear import SECTIONS, nominal_fn
 from .spice import MeasureError, deck_includes, environment, number, require, run_analysis, run_transient
-from .spice import pwl_lines as spice_pwl_lines
 
 AMPLITUDE = 0.15
 RAMP_CYCLES = 3
 FULL_CYCLES = 20
 WINDOW_CYCLES = (20, 25)
-SAMPLES_PER_CYCLE = 64
+# against a step of a 256th of a cycle, section 1's ripple came out 1.5% high at 64 points a cycle and
+# within 1.1% at 32, at tt and at ff_hot
+SAMPLES_PER_CYCLE = 32
 POINTS_PER_DECADE = 100
 MIN_WINDOW_SAMPLES = 32
 HEADROOM_SECTIONS = (1, 2, 3)
@@ -174,12 +175,18 @@ def section_fn(folder, includes, section):
         raise MeasureError(f"section {section}, vtap{section}/{below}: {error}") from None
 
 
-def pwl_lines(f):
-    samples = (2 * RAMP_CYCLES + FULL_CYCLES) * SAMPLES_PER_CYCLE
-    time = np.arange(samples + 1) / (SAMPLES_PER_CYCLE * f)
-    value = burst(time, f)
-    value[-1] = 0.0
-    return spice_pwl_lines("vburst", "vburst", time, value, digits=6)
+def source_line(f):
+    """The burst of burst() as a behavioural source on node vburst.
+
+    A PWL source puts a breakpoint on every point, and ngspice restarts each
+    interval at a tenth of its length, which nearly trebled the steps of a
+    run. This source has no breakpoints.
+    """
+    cycles = f"(time * {number(f)})"
+    rise = f"min(max({cycles} / {RAMP_CYCLES}, 0), 1)"
+    fall = f"min(max(({cycles} - {RAMP_CYCLES + FULL_CYCLES}) / {RAMP_CYCLES}, 0), 1)"
+    return (f"bburst vburst 0 v = {AMPLITUDE} * 0.25 * (1 - cos(pi * {rise})) * (1 + cos(pi * {fall}))"
+            f" * sin(2 * pi * {cycles})")
 
 
 def run_burst(folder, includes, f, devices=(), step=None, save_v1=True):
@@ -194,7 +201,7 @@ def run_burst(folder, includes, f, devices=(), step=None, save_v1=True):
     nodes = list(dict.fromkeys(nodes))
     step = 1 / (SAMPLES_PER_CYCLE * f) if step is None else step
     time, vectors = run_transient(folder, "burst", f"hohtap shaped burst at {number(f)} Hz",
-                                  [*includes, "vsig vsig vburst dc {vcm}", *pwl_lines(f)],
+                                  [*includes, "vsig vsig vburst dc {vcm}", source_line(f)],
                                   [f"v({node})" for node in nodes], step, burst_stop(f))
     v2 = np.array(require(vectors, taps, "burst.data"))
     v1 = np.array(require(vectors, inner, "burst.data"))

@@ -1,5 +1,4 @@
 import numpy as np
-from scipy import signal
 
 SECTIONS = 8
 FN_FIRST_HZ = 4000.0
@@ -74,5 +73,8 @@ def simulate(fns, qs, gains, step, source):
     a, b, c = cascade_state_space(fns, qs, gains)
     source = np.asarray(source, dtype=float)
     time = step * np.arange(len(source))
+    # scipy.signal takes most of a second to import, and each fit runs in its own process
+    from scipy import signal
+
     _, taps, _ = signal.lsim((a, b, c, np.zeros((len(c), 1))), source, time)
     return np.atleast_2d(taps.T)

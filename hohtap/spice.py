@@ -177,8 +177,10 @@ def run_analysis(folder, name, title, lines, analysis, vectors, scale, complex_v
 
 def run_transient(folder, name, title, lines, vectors, step, stop, pre=()):
     """Run a transient of the given source lines and return time and the vectors, keyed as read_wrdata keys them."""
+    # klu takes a fifth off a burst's run and leaves its figures as they were to six digits
     analysis = f"tran {number(step)} {number(stop)} 0 {number(step)}"
-    time, found = run_analysis(folder, name, title, lines, analysis, vectors, "time", complex_values=False, pre=pre)
+    time, found = run_analysis(folder, name, title, [*lines, ".options klu"], analysis, vectors, "time",
+                               complex_values=False, pre=pre)
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{name}.data stops at {time[-1]:.6g} s, before {stop:.6g} s")
     return time, found

@@ -3,7 +3,7 @@ import pytest
 
 from hohtap.burst import (SAMPLES_PER_CYCLE, amplifier_separator, burst, burst_end, burst_stop, envelope, headroom,
                           headroom_figures, headroom_nodes, thermal_voltage,
-                          pwl_lines, ripple, tap_ripples)
+                          ripple, source_line, tap_ripples)
 from hohtap.linear import nominal_fns, simulate
 from hohtap.spice import MeasureError, q_settings
 
@@ -49,13 +49,24 @@ def test_full_cycles_are_300_mvpp():
     assert burst(26 / f - time, f) == pytest.approx(-signal, abs=1e-12)
 
 
-def test_pwl_source_has_every_sample():
-    lines = pwl_lines(500.0)
-    pairs = " ".join(line.lstrip("+ ") for line in lines[1:-1]).split()
-    assert len(pairs) == 2 * (26 * SAMPLES_PER_CYCLE + 1)
-    assert float(pairs[-2]) == pytest.approx(0.052)
-    peak = max(abs(float(value)) for value in pairs[1::2])
-    assert peak == pytest.approx(0.15, rel=1e-3)
+def evaluate_source(line, time):
+    expression = line.split(" v = ", 1)[1]
+    names = {"time": time, "pi": np.pi, "min": np.minimum, "max": np.maximum, "cos": np.cos, "sin": np.sin}
+    return eval(expression, {"__builtins__": {}}, names)
+
+
+def test_source_is_the_burst():
+    f = 3861.46
+    line = source_line(f)
+    assert line.startswith("bburst vburst 0 v = ")
+    time = np.linspace(-1 / f, 30 / f, 5001)
+    assert evaluate_source(line, time) == pytest.approx(burst(time, f), abs=1e-9)
+
+
+def test_source_follows_its_frequency():
+    time = np.linspace(0, 30 / 500.0, 3001)
+    assert evaluate_source(source_line(500.0), time) == pytest.approx(burst(time, 500.0), abs=1e-9)
+    assert evaluate_source(source_line(1000.0), time) != pytest.approx(burst(time, 500.0), abs=1e-3)
 
 
 # ideal linear cascade
