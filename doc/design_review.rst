@@ -279,10 +279,13 @@ The second design of the section was reviewed by reading its netlists,
 benches and records, with short runs on a scratch copy and one run of CI on
 a clean clone. The findings below are answered as listed. Finding 23 stays
 an open row, and finding 24 keeps the noise row open without a claim that
-it is out of reach. Findings 22 and 26 are not closed: the CI run at
-15e20a3 ended in SIGNOFF FAIL, because the operating point failed on three
-ff_hot dies with the new q-mode input (see doc/failures.rst), and it took
-60 minutes.
+it is out of reach. The CI run at 15e20a3 ended in SIGNOFF FAIL, because the
+operating point failed on three ff_hot dies, and took 60 minutes. Findings
+27 to 29 came from that run and from the records of the runs that mended it.
+The CI run of ``.ci/run`` on a clean clone at 73da7f0 ends the cascade's
+configuration in SIGNOFF OPEN with only the noise, burst_samples and
+burst_headroom rows open, and the drawn section's in SIGNOFF PASS, in 20
+minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +352,31 @@ ff_hot dies with the new q-mode input (see doc/failures.rst), and it took
        with a drift row that a failed operating point would break. Benches
        save only the nodes that their figures read.
      - the CI run's wall time and its longest run, in the README; rows
-       supply_settled and supply_settled_samples. Still open: the CI run
-       at 15e20a3 took 60 minutes, most of it in 168 burst runs of about
-       95 s each on a fully loaded machine
+       supply_settled and supply_settled_samples
+   * - 27
+     - The operating point failed on seven ff_hot ac runs (samples 20, 34
+       and 40), and ngspice's 10 us fallback left the bias line half
+       started, so the fit found no -90 degree point and the mismatch rows
+       had runs without a value.
+     - blocks landing
+     - The fixture runs the fallback transient for 20 ms, which lands
+       within a nanovolt of a 60 ms run. Runs that converge never reach it
+       and kept their records byte for byte.
+     - the ac rows at ff_hot over 40 samples and both ibias limits
+   * - 28
+     - The host's ground offset never reached a transient. The fixture gave
+       it as the dc value of sin sources whose own offset was 0, so the
+       ground bench's bursts ran with the host's ground on vss.
+     - costs trust
+     - Each sin source carries the offset as its own offset too.
+     - row ground_burst, whose records at -10 and +10 mV now differ
+   * - 29
+     - A section-1 burst took 54 s for 8839 time points where its step
+       limit needs about 3100, because every point of its PWL source was a
+       breakpoint. With 168 burst runs, a fully loaded CI machine spent an
+       hour.
+     - blocks landing
+     - A behavioural burst source without breakpoints on a 32nd of a cycle
+       (within 1.1% of a 256th), KLU in every transient, a fit that no
+       longer imports scipy.signal, and the rippled ground rows first.
+     - the CI run's wall time and its longest run, in the README

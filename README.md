@@ -79,45 +79,51 @@ in signoff/pending, which CI prints.
 
 The cascade's figures below come from one run of
 `signoff run signoff/hohtap.toml` in which every section is the extracted
-layout (wiring capacitance from Magic) and the bias block is its schematic
-with junction areas and estimated wire loads. signoff's own table calls these
-figures schematic, because the configuration is of kind models and the bias
-block is not drawn. The model rows compare the cascade of eight Verilog-A
-section models with that transistor cascade (see Model). The run was the
-CI run of `.ci/run` on a clean clone at commit db78fe3 (44 minutes on 8 cores). The corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
+layout (wiring capacitance from Magic) and the bias block and q-mode input are
+their schematics with junction areas and estimated wire loads. signoff's own
+table calls these figures schematic, because the configuration is of kind
+models and those blocks are not drawn. The model rows compare the cascade of
+eight Verilog-A section models with that transistor cascade (see Model). The
+run was the CI run of `.ci/run` on a clean clone at commit 73da7f0. The
+corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
 high) and ff_hot (70 C, 1.98 V, resistors and capacitors low).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 33.0 | 41.3 | 26.2 | met |
-| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 32.8 | 38.5 | 26.2 | met |
-| burst ripple, worst section (mVpp) | at most 1 | 0.44 | 0.32 | 0.62 | met |
-| section-1 burst ripple, 40 samples (mVpp) | at most 1 | 0.08 to 2.30 | 0.16 to 2.16 | 0.03 to 2.44 | missed (10, 7 and 12 samples over) |
-| smallest vds of the cascodes, bias units and equalisers, sections 1 to 3, section-1 burst (mV) | at least 94 | | 30.1 | | missed |
-| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.277 | 1.271 | 1.284 | met |
-| fn1, 40 samples (Hz) | 3000 to 5000 | 3593 to 4117 | 3185 to 3687 | 4085 to 4618 | met |
-| fn8, 40 samples (Hz) | 300 to 700 | 492 to 519 | 439 to 466 | 553 to 580 | met |
-| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3418 to 4315 | 3030 to 3864 | 3885 to 4841 | met |
-| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 467 to 545 | 417 to 489 | 525 to 609 | met |
-| mean section Q, 40 samples | 2.38 to 3.22 | 2.70 | 2.62 | 2.81 | met |
+| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 33.0 | 41.2 | 26.2 | met |
+| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 32.8 | 38.6 | 26.2 | met |
+| burst ripple, worst section (mVpp) | at most 1 | 0.44 | 0.32 | 0.61 | met |
+| section-1 burst ripple, 40 samples (mVpp) | at most 1 | 0.19 to 2.86 | 0.17 to 2.47 | 0.03 to 3.39 | missed (13, 11 and 14 samples over) |
+| smallest vds of the pair devices, cascodes, bias units and equalisers, sections 1 to 3, section-1 burst (U_T) | at least 4 | | 1.11 | 0.96 | missed |
+| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.271 | 1.265 | 1.279 | met |
+| fn1, 40 samples (Hz) | 3000 to 5000 | 3597 to 4091 | 3191 to 3665 | 4087 to 4604 | met |
+| fn8, 40 samples (Hz) | 300 to 700 | 488 to 518 | 436 to 465 | 550 to 581 | met |
+| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3422 to 4289 | 3035 to 3841 | 3889 to 4826 | met |
+| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 464 to 544 | 414 to 488 | 523 to 610 | met |
+| mean section Q, 40 samples | 2.38 to 3.22 | 2.72 | 2.64 | 2.83 | met |
 | Q of sections 1 to 8, nominal devices | 2.38 to 3.22 | 2.80 to 2.56 | 2.69 to 2.50 | 2.96 to 2.62 | met |
-| sigma of Q over mean, worst section | at most 0.12 | 0.073 | 0.076 | 0.069 | met |
+| sigma of Q over mean, worst section | at most 0.12 | 0.075 | 0.079 | 0.070 | met |
+| mean section Q, qmode at 0.3 vdd | 2.38 to 3.22 | 2.71 | 2.63 | 2.82 | met |
+| mean section Q, qmode left open (100 GOhm to vdd) | 2.38 to 3.22 | 2.71 | 2.63 | 2.82 | met |
+| taps 20 to 25 ms after a 10 ms qmode edge, rising and falling (mVpp) | at most 1 | 0.0003 | 0.0008 | 0.0001 | met |
 | mean Q, host's ground 10 mV below and above vss | 2.38 to 3.22 | 2.71 | 2.62 to 2.63 | 2.82 | met |
 | mean Q, 10 mVpp at 1 MHz on the host's ground (step fit) | 2.38 to 3.22 | 2.78 | 2.69 | 2.90 | met |
-| section-1 burst, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.43 to 0.45 | 0.32 to 0.33 | 0.61 to 0.62 | met |
-| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 2.38 | 2.41 | 2.30 | met |
+| section-1 burst, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.43 to 0.45 | 0.30 to 0.32 | 0.61 to 0.62 | met |
+| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 2.38 | 2.40 | 2.30 | met |
 | noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 438 | 378 | 522 | missed |
-| supply current (nA) | at most 300 | 276.2 | | | met |
-| supply current, 40 samples (nA) | at most 300 | 259.8 to 288.2 | | | met |
+| supply current (nA) | at most 300 | 276.3 | | | met |
+| supply current, qmode at 0.3 and 0.7 vdd (nA) | at most 300 | 276.3, 279.5 | | | met |
+| supply current, 40 samples (nA) | at most 300 | 260.2 to 290.1 | | | met |
+| change of the supply current over its 2 ms record, 40 samples (nA) | at most 0.5 | 0.23 worst | | | met |
 | linear range ratio, wide over narrow | at least 1.23 | 2.06 | 2.08 | 2.05 | met |
 | phase margin, worst of three loops (deg) | at least 60 | 65.2 | 66.7 | 63.4 | met |
 | tap 8 DC shift from 1.62 to 1.98 V supply (mV) | at most 10 | 1.56 | 1.60 | 1.54 | met |
 | gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.068 | 0.055 | 0.081 | met |
-| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.022 | 0.025 | 0.022 | met |
+| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.022 | 0.026 | 0.022 | met |
 | model cascade's fn1 (Hz) | 3000 to 5000 | 3878 | 3456 | 4377 | met |
 | model cascade's fn8 (Hz) | 300 to 700 | 506 | 453 | 568 | met |
-| stretch: mean Q in the Q 3.5 mode | 2.975 to 4.025 | 3.56 | 3.43 | 3.73 | met |
-| stretch: burst in the Q 3.5 mode (mVpp) | at most 1 | 0.67 | 0.62 | 0.91 | met |
+| stretch: mean Q in the Q 3.5 mode (qmode at 0.7 vdd) | 2.975 to 4.025 | 3.56 | 3.43 | 3.73 | met |
+| stretch: burst in the Q 3.5 mode, nominal devices (mVpp) | at most 1 | 0.63 | 0.59 | 0.90 | met |
 
 The noise row (after four recorded attempts), the 40-sample burst row and
 the headroom row (after three each) are missed and stand in signoff/pending
@@ -125,34 +131,17 @@ with their records in the design records, so the run ends in SIGNOFF OPEN.
 The three planted circuit faults are caught. The drawn section alone passes
 its own configuration, signoff/hohtap_section.toml, with SIGNOFF PASS (see
 Layout). The datasheet, doc/datasheet.rst, holds the full table with each
-row's run and source. CI took 44 minutes on 8 cores, over its aim of 30,
-mostly in the 168 burst runs (about a minute each), the 41 idle-current
-transients (about two minutes each) and the ground bench's three 1 MHz
-ripple runs (about 17 minutes each).
+row's run and source.
 
-### The q-mode input, and the CI run at 15e20a3
+At ff_hot, gmin and source stepping fail on seven of the ac runs (samples
+20, 34 and 40 at one or more ibias settings), and ngspice falls back to a
+transient. The fixture runs that transient for 20 ms, so it ends settled
+(see doc/failures.rst), and signoff notes each such run. The idle current at
+ff_hot depends on which path finds the operating point, by about 1%, which
+is not traced yet (see doc/failures.rst). Every idle-current run at tt took
+gmin or source stepping.
 
-The table above is from the CI run at db78fe3, before the q-mode input. The
-CI run of `.ci/run` on a clean clone at 15e20a3, with the q-mode input,
-ended in SIGNOFF FAIL. At ff_hot the operating point failed on samples 20,
-34 and 40, whose ac and section-1 burst runs then gave no value (see
-doc/failures.rst), and the ground_q bench lacked the q-mode input's
-subcircuit (mended after that run, not yet rerun). Its q-mode rows, extracted
-sections with the bias block and q-mode input as schematics, were all met:
-
-| figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| mean section Q, qmode at 0.3 vdd | 2.38 to 3.22 | 2.71 | 2.63 | 2.82 |
-| mean section Q, qmode left open (100 GOhm to vdd) | 2.38 to 3.22 | 2.71 | 2.63 | 2.82 |
-| stretch: mean section Q, qmode at 0.7 vdd | 2.975 to 4.025 | 3.56 | 3.43 | 3.73 |
-| supply current, qmode at 0.3 and 0.7 vdd (nA) | at most 300 | 276.3, 279.5 | | |
-| taps 20 to 25 ms after a 10 ms qmode edge, rising and falling (mVpp) | at most 1 | 0.0003 | 0.0009 | 0.0001 |
-| change of the idle current over its 2 ms record, 40 samples (nA) | at most 0.5 | 0.23 worst | | |
-| smallest vds in the section-1 burst (U_T) | at least 4 | | 1.11 | 0.96 |
-| section-1 burst, host's ground 10 mV off and with the 1 MHz ripple (mVpp) | at most 1 | 0.43 to 0.45 | 0.30 to 0.31 | 0.61 to 0.63 |
-
-The stretch burst in the Q 3.5 mode (0.67, 0.63 and 0.90 mVpp worst at
-tt, ss_cold and ff_hot in that run) is met on nominal devices only.
+The stretch burst in the Q 3.5 mode is met on nominal devices only.
 `make burst35-samples` (outside CI) runs the Q 3.5 burst at section 1 over
 40 fixed-seed samples at each corner. Run at 59178aa (extracted sections),
 it left 28, 30 and 25 of 40 samples over 1 mVpp at tt, ss_cold and ff_hot,
@@ -161,17 +150,14 @@ not traced on these dies. At Q 2.8 the same failure follows the DC shift
 that a die's mismatch builds up in the first sections (see Burst over
 mismatch, cause).
 
-That CI run took 60 minutes 26 seconds on 8 cores against an aim of 30.
-The sign-off of the cascade's configuration spent 3421 s in its rows and
-175 s in its faults. The longest single runs were the section-1 bursts
-under the 1 MHz ground ripple, about 11 to 13 minutes each on the fully
-loaded machine (5.0 to 7.0 minutes on one core beside one other run), and
-the 168 burst runs took about 95 s each, against 45 s on an idle machine.
-The idle-current runs took about 5 s each, where the 60 ms record from a
-dead supply took 88 s. The 2 ms record from the operating point gives the
-same current within 0.0002 nA at tt on nominal devices and on samples 1 to
-3 (`signoff sim signoff/hohtap.toml idd --corner tt --samples 3`, against
-the old deck).
+That CI run took 20 minutes 1 second on 8 cores, against an aim of 30. The
+sign-off of the cascade's configuration spent 1013 s in its rows and 153 s
+in its faults, and the drawn section's configuration took 22 s. The longest
+single runs were the section-1 bursts under the 1 MHz ground ripple, 5.4 to
+7.0 minutes each on the fully loaded machine, which start first, and the
+Q fits under the same ripple, 4.3 to 4.6 minutes. A burst run took 17 s on
+average and an ac run 6 s, and the slowest start-up (ff_hot, 100 us ramp)
+took 128 s.
 
 ## Interface
 
@@ -447,7 +433,7 @@ model's fn1 and fn8 to the specification's windows.
 | ff_hot | 20.396 | 20.374 | 0.022 |
 
 The figures come from the model bench in the sign-off run (extracted
-sections, schematic bias block) of the CI run at db78fe3. The circuit fault
+sections, schematic bias block and q-mode input) of the CI run at 73da7f0. The circuit fault
 tests/faults/line_end_units_dropped.patch drops two of line end 8's six
 units, which raises every saturation current that the model takes by half
 and moves the model's fn1 out of its window, so the row model_fn_first
@@ -549,7 +535,7 @@ second-order fit of vout over vin gives Q and fn.
 | ff_hot | 8 | 2.671 | 2.656 | 570 | 603 |
 
 The extracted figures come from `signoff run signoff/hohtap_section.toml` in
-the CI run at db78fe3, which ends in SIGNOFF PASS (DRC clean in KLayout's and
+the CI run at 73da7f0, which ends in SIGNOFF PASS (DRC clean in KLayout's and
 Magic's rules, LVS matched), the schematic ones from
 `signoff sim signoff/hohtap_section.toml section --schematic`. Every value
 lies within the 2.38 to 3.22 of the section_q row; the lowest, 2.543 at
