@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim loop-deck crossings records burst35-samples layout layout-png model datasheet clean
+.PHONY: all signoff check test sim loop-deck crossings records burst35-samples noise-breakdown layout layout-png model datasheet clean
 
 all: signoff
 
@@ -75,16 +75,27 @@ burst35-samples: layout model
 	done
 	cat build/records/burst35_samples.txt
 
+# each section's share of the noise at tap 8 on the extracted variants, and each amplifier's on the schematic,
+# at ff_hot, outside ci
+noise-breakdown: layout model
+	signoff sim $(RECORDS) noise_breakdown --corner ff_hot
+	signoff sim $(RECORDS) noise_breakdown --corner ff_hot --schematic
+
 # the loop bench's broken copies of the bias block, after any change to it
 loop-deck:
 	$(PYTHON) benches/make_loop.py
 
-# the drawn section, written to build/layout/hohtap_section.gds
+# the drawn section in each variant, written to build/layout/hohtap_section_VARIANT.gds
+SECTION_VARIANTS := s12 s34 s58
 layout:
 	mkdir -p build/layout
-	rm -f build/layout/hohtap_section.gds
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/hohtap_section.tcl < /dev/null
-	test -s build/layout/hohtap_section.gds
+	@for variant in $(SECTION_VARIANTS); do \
+		rm -f build/layout/hohtap_section_$$variant.gds; \
+		echo "== hohtap_section_$$variant"; \
+		(cd build/layout && HOHTAP_VARIANT=$$variant magic -dnull -noconsole \
+			-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/hohtap_section.tcl < /dev/null) || exit $$?; \
+		test -s build/layout/hohtap_section_$$variant.gds || exit 1; \
+	done
 
 # the section model, compiled for ngspice
 model: build/models/hohtap_section.osdi
@@ -93,11 +104,11 @@ build/models/hohtap_section.osdi: models/hohtap_section.va
 	mkdir -p build/models
 	openvaf $< -o $@
 
-# the picture in doc/, from the drawn section
+# the picture in doc/, the drawn variants side by side
 layout-png: layout
-	$(PYTHON_EXE) layout/png.py build/layout/hohtap_section.gds doc/section_layout.png
+	$(PYTHON_EXE) layout/png.py doc/section_variants.png $(SECTION_VARIANTS:%=build/layout/hohtap_section_%.gds)
 
-# the generated parts of doc/datasheet.rst, from the sign-off runs of both configurations in build/signoff
+# the generated parts of doc/datasheet.rst, from the sign-off runs of every configuration in build/signoff
 datasheet:
 	$(PYTHON) -m hohtap.datasheet
 

@@ -1,7 +1,9 @@
 hohtap ac35: tap responses at the q 3.5 setting
 
 .include ../cells/hohtap_cascade.spice
-.include ../cells/hohtap_section.spice
+.include ../cells/hohtap_section_s12.spice
+.include ../cells/hohtap_section_s34.spice
+.include ../cells/hohtap_section_s58.spice
 .include fixture.sp
 
 .param qlevel=1

@@ -1,7 +1,9 @@
 hohtap qedge: the taps after a slow edge on the qmode pin
 
 .include ../cells/hohtap_cascade.spice
-.include ../cells/hohtap_section.spice
+.include ../cells/hohtap_section_s12.spice
+.include ../cells/hohtap_section_s34.spice
+.include ../cells/hohtap_section_s58.spice
 .include fixture.sp
 
 * qstart is the host's level before the edge (0 low, 1 high); the edge goes to the other level

@@ -1,7 +1,9 @@
 hohtap startup: selectivity of the tap currents after power-up from a dead supply
 
 .include ../cells/hohtap_cascade.spice
-.include ../cells/hohtap_section.spice
+.include ../cells/hohtap_section_s12.spice
+.include ../cells/hohtap_section_s34.spice
+.include ../cells/hohtap_section_s58.spice
 .include fixture.sp
 
 .param qlevel=0

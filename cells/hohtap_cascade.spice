@@ -10,15 +10,16 @@ xbias ibias vtau1 vtau2 vtau3 vtau4 vtau5 vtau6 vtau7 vtau8 vdd vss hohtap_bias
 * gate area on the line that vtau8 would; line end 8's settling after power-up depends on its load
 xqmode qmode vtau1 qhigh qlow vdd vss hohtap_qmode
 
-* sections, 4 kHz down to 500 Hz
-xs1 vin vtap1 iout1 vtau1 qhigh qlow vdd vss hohtap_section
-xs2 vtap1 vtap2 iout2 vtau2 qhigh qlow vdd vss hohtap_section
-xs3 vtap2 vtap3 iout3 vtau3 qhigh qlow vdd vss hohtap_section
-xs4 vtap3 vtap4 iout4 vtau4 qhigh qlow vdd vss hohtap_section
-xs5 vtap4 vtap5 iout5 vtau5 qhigh qlow vdd vss hohtap_section
-xs6 vtap5 vtap6 iout6 vtau6 qhigh qlow vdd vss hohtap_section
-xs7 vtap6 vtap7 iout7 vtau7 qhigh qlow vdd vss hohtap_section
-xs8 vtap7 vtap8 iout8 vtau8 qhigh qlow vdd vss hohtap_section
+* sections, 4 kHz down to 500 Hz, in three drawn variants whose capacitance rises along the cascade
+* (noise power at tap 8 falls as each section's c, and a section's current rises as c fn)
+xs1 vin vtap1 iout1 vtau1 qhigh qlow vdd vss hohtap_section_s12
+xs2 vtap1 vtap2 iout2 vtau2 qhigh qlow vdd vss hohtap_section_s12
+xs3 vtap2 vtap3 iout3 vtau3 qhigh qlow vdd vss hohtap_section_s34
+xs4 vtap3 vtap4 iout4 vtau4 qhigh qlow vdd vss hohtap_section_s34
+xs5 vtap4 vtap5 iout5 vtau5 qhigh qlow vdd vss hohtap_section_s58
+xs6 vtap5 vtap6 iout6 vtau6 qhigh qlow vdd vss hohtap_section_s58
+xs7 vtap6 vtap7 iout7 vtau7 qhigh qlow vdd vss hohtap_section_s58
+xs8 vtap7 vtap8 iout8 vtau8 qhigh qlow vdd vss hohtap_section_s58
 
 * wire load estimate: both q-mode lines run the length of the cascade in metal
 cwqhigh qhigh vss 50f

@@ -153,7 +153,7 @@ Curves
 Layout and area
 ---------------
 
-.. figure:: section_layout.png
+.. figure:: section_variants.png
    :width: 100%
 
    The drawn section, from ``make layout-png``, which draws

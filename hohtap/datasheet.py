@@ -89,7 +89,7 @@ PATTERN_LABELS = [
 MODEL_BENCH = "model"
 MODEL_COMPARED = {"gain_err_db"}
 
-CELL_WORDS = {"hohtap_section": "section", "hohtap_bias": "bias block"}
+CELL_WORDS = {"hohtap_section": "sections", "hohtap_bias": "bias block"}
 IMAGES = {
     "response": "datasheet_response.png",
     "q": "datasheet_q.png",
@@ -309,6 +309,11 @@ def run_folder(run, bench, name):
     return folder
 
 
+def cell_words(cell):
+    """A cell as the table names it; the section's drawn variants are all 'sections'."""
+    return CELL_WORDS.get(re.sub(r"^(hohtap_section)_\w+$", r"\1", cell), cell)
+
+
 @functools.lru_cache(maxsize=None)
 def netlist_source(folder):
     """What the cells of one run were: 'extracted section, schematic bias block', 'extracted' or 'schematic'.
@@ -328,9 +333,9 @@ def netlist_source(folder):
             before = lines[index - 1].lower() if index else ""
             (extracted if "extracted" in before else schematic).append(match.group(1))
     if extracted and schematic:
-        words = [f"extracted {CELL_WORDS.get(cell, cell)}" for cell in extracted]
-        words += [f"schematic {CELL_WORDS.get(cell, cell)}" for cell in schematic]
-        source = ", ".join(words)
+        words = [f"extracted {cell_words(cell)}" for cell in extracted]
+        words += [f"schematic {cell_words(cell)}" for cell in schematic]
+        source = ", ".join(dict.fromkeys(words))
     elif extracted:
         source = "extracted"
     else:
@@ -479,6 +484,11 @@ def collect_rows(runs, pending):
     rows = []
     for run in runs:
         rows += [build_row(run, name, pending) for name in run.rows()]
+    # a row that several runs hold, such as each drawn variant's section_q, is labelled with its run
+    names = [row["name"] for row in rows]
+    for row in rows:
+        if names.count(row["name"]) > 1:
+            row["label"] += f" ({row['run'].name})"
     order = {id(row): position for position, row in enumerate(rows)}
     return sorted(rows, key=lambda row: (*group_of(row["name"]), order[id(row)]))
 
@@ -741,17 +751,17 @@ def curves_rst(runs, noise_run, captions, invocation):
 
 # writing
 
-def generate(run_folder_path, out, config=None, pending_path=Path("signoff/pending"), section_folder=None,
-             section_config=None, noise_folder=None, invocation=PROGRAM):
+def generate(run_folder_path, out, config=None, pending_path=Path("signoff/pending"), section_folders=(),
+             noise_folder=None, invocation=PROGRAM):
     """Every generated file of the datasheet, written only once all of them are made."""
     main = Run(run_folder_path, config)
     runs = [main]
     missing_section = None
-    if section_folder is not None:
-        runs.append(Run(section_folder, section_config))
+    if section_folders:
+        runs += [Run(folder) for folder in section_folders]
     else:
-        missing_section = ("The drawn section's own rows (signoff/hohtap_section.toml) are not in this table, "
-                           "because no run of that configuration was given to the generator.")
+        missing_section = ("The drawn section variants' own rows (signoff/hohtap_section_s12.toml, _s34 and _s58) are "
+                           "not in this table, because no run of those configurations was given to the generator.")
     pending = read_pending(pending_path)
     rows = collect_rows(runs, pending)
     noise_run = main if noise_folder is None else SpectrumRun(noise_folder, main.name)
@@ -781,8 +791,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog=PROGRAM, description="Write the generated parts of doc/datasheet.rst.")
     parser.add_argument("run", nargs="?", default="build/signoff/hohtap", help="run folder of signoff run signoff/hohtap.toml")
     parser.add_argument("--config", help="configuration of the run (default signoff/NAME.toml from its report)")
-    parser.add_argument("--section-run", help="run folder of signoff run signoff/hohtap_section.toml "
-                                              "(default hohtap_section beside the run folder)")
+    parser.add_argument("--section-run", action="append",
+                        help="run folder of signoff run signoff/hohtap_section_sNN.toml, once for each drawn variant "
+                             "(default every hohtap_section_* beside the run folder)")
     parser.add_argument("--without-section", action="store_true",
                         help="leave the drawn section's own rows out, and say so in the table")
     parser.add_argument("--noise-run", help="take the noise spectra from this run folder, such as a signoff sim of the noise bench")
@@ -792,14 +803,25 @@ def main(argv=None):
     if args.without_section and args.section_run:
         parser.error("--section-run and --without-section exclude each other")
 
-    section = None if args.without_section else Path(args.section_run or Path(args.run).parent / "hohtap_section")
-    if section is not None and not section.is_dir():
-        print(f"datasheet: run folder {section} is missing (signoff run signoff/hohtap_section.toml writes it; "
-              f"--without-section leaves the drawn section's rows out)", file=sys.stderr)
+    if args.without_section:
+        sections = []
+    elif args.section_run:
+        sections = [Path(folder) for folder in args.section_run]
+    else:
+        sections = sorted(Path(args.run).parent.glob("hohtap_section_*"))
+    variants = sorted(Path("signoff").glob("hohtap_section_*.toml"))
+    if not args.without_section and len(sections) != len(variants):
+        print(f"datasheet: {len(sections)} run folders of the drawn variants for {len(variants)} configurations "
+              f"(signoff run signoff/hohtap_section_sNN.toml writes each; --without-section leaves their rows out)",
+              file=sys.stderr)
         return 1
+    for folder in sections:
+        if not folder.is_dir():
+            print(f"datasheet: run folder {folder} is missing", file=sys.stderr)
+            return 1
     try:
         written = generate(args.run, args.out, config=args.config, pending_path=args.pending,
-                           section_folder=section, noise_folder=args.noise_run,
+                           section_folders=sections, noise_folder=args.noise_run,
                            invocation=" ".join([PROGRAM, *(sys.argv[1:] if argv is None else argv)]))
     except MeasureError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -11,6 +11,7 @@ from .spice import (MeasureError, deck_includes, environment, number, print_figu
                     run_analysis, run_control)
 
 OSDI = Path("build/models/hohtap_section.osdi")
+CASCADE = Path("cells/hohtap_cascade.spice")
 SWEEP = 0.3
 SWEEP_STEP = 0.005
 AC_SWEEP = "ac dec 100 50 20k"
@@ -67,18 +68,27 @@ def _key(vector):
 
 # block runs of the drawn section
 
-def open_section(netlist):
+def section_cells(cascade=CASCADE):
+    """The drawn variant at each cascade position, read from the cascade's netlist."""
+    found = dict(re.findall(r"^xs(\d+)\s[^\n]*?\s(hohtap_section\w*)[ \t]*$", Path(cascade).read_text(),
+                            flags=re.MULTILINE))
+    cells = [found.get(str(k)) for k in sections()]
+    if None in cells:
+        raise MeasureError(f"{cascade}: no section instance xs{cells.index(None) + 1}")
+    return cells
+
+
+def open_section(netlist, cell):
     """The section's subcircuit from the netlist, renamed, with its inner node v1 as a last port."""
     text = Path(netlist).read_text()
-    match = re.search(r"^\.subckt\s+hohtap_section\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*$", text,
+    match = re.search(rf"^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends\b[^\n]*$", text,
                       flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not match:
-        raise MeasureError(f"{netlist}: no subcircuit hohtap_section")
+        raise MeasureError(f"{netlist}: no subcircuit {cell}")
     ports, body = match.group(1).split(), match.group(2)
     if "v1" in ports or not re.search(r"(?<![\w.])v1(?![\w.])", body):
-        raise MeasureError(f"{netlist}: hohtap_section has no inner node named v1")
-    return [f".subckt hohtap_section_open {' '.join(ports)} v1", *body.rstrip("\n").split("\n"),
-            ".ends hohtap_section_open"]
+        raise MeasureError(f"{netlist}: {cell} has no inner node named v1")
+    return [f".subckt {cell}_open {' '.join(ports)} v1", *body.rstrip("\n").split("\n"), f".ends {cell}_open"]
 
 
 def run_open(folder, header, netlist, levels):
@@ -87,8 +97,10 @@ def run_open(folder, header, netlist, levels):
     Two dc sweeps (vin, then vout) give the amplifiers' large-signal curves,
     and three ac runs, one node driven at a time, give the admittances.
     """
-    lines = [f'.include "{header}"', f'.include "{netlist}"', *open_section(netlist), *SUPPLY,
-             "vx1 x1 0 0", "vx2 x2 0 0", "vdummy dummy 0 0"]
+    cells = section_cells()
+    lines = [f'.include "{header}"', f'.include "{netlist}"', *SUPPLY, "vx1 x1 0 0", "vx2 x2 0 0", "vdummy dummy 0 0"]
+    for cell in sorted(set(cells)):
+        lines += open_section(netlist, cell)
     for k in sections():
         lines += [
             f"bin{k} sigb{k} 0 v = {number(levels['in'][k - 1])} + v(x1)",
@@ -98,7 +110,7 @@ def run_open(folder, header, netlist, levels):
             f"vacv1{k} n1_{k} 0 dc {number(levels['v1'][k - 1])} ac 1",
             f"bout{k} outb{k} 0 v = {number(levels['out'][k - 1])} - v(x2)",
             f"vacout{k} out{k} outb{k} dc 0 ac 1",
-            f"xopen{k} in{k} out{k} iout{k} tau{k} qhigh qlow vdd vss n1_{k} hohtap_section_open",
+            f"xopen{k} in{k} out{k} iout{k} tau{k} qhigh qlow vdd vss n1_{k} {cells[k - 1]}_open",
             f"vamp{k} iout{k} load{k} 0",
             f"xload{k} load{k} load{k} vss vss {TAP_LOAD}",
         ]

@@ -303,7 +303,7 @@ def transistor_noise(folder, includes):
 
 def section_source(netlist):
     head = Path(netlist).read_text()[:2000]
-    return "extracted" if re.search(r"hohtap_section, extracted", head) else "schematic"
+    return "extracted" if re.search(r"hohtap_section\w*, extracted", head) else "schematic"
 
 
 def model_start(folder, header, netlist):

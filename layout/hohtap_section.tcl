@@ -1,25 +1,93 @@
-# device sizes (w l in um, total w as in the section's schematic, then fingers)
+# device sizes common to every variant (w l in um, total w as in the schematic, then fingers)
 array set size {
     pair        {20 2 2}
-    diode       {20 2 2}
     equaliser   {10 4}
     mirror      {10 16}
     selfcascode {20 2 2}
     narrow      {10 2}
     start       {0.5 4}
     tap         {2.5 16}
-    tau1        {7.31 10}
-    tau2        {7.31 10}
-    qc          {7.1 10}
-    qa          {7.17 10}
-    qb          {8.2 10}
     dummy       {7.1 4}
     switch      {1 0.5}
     cascode     {0.6 12}
-    cap         {55 55}
 }
 
 # the dummies only give the end devices a neighbour's edge, so their gate is short to save row width
+
+# variants by cascade position: bias units, spare slot, the wide amplifiers' source diodes, capacitors,
+# then the bias rows and cascode rows
+# the spare fills an empty slot of the bias group at the units' length, with all terminals on vss
+set variants {
+    s12 {
+        size {
+            tau1  {13.72 20}
+            tau2  {18.3 20}
+            qc    {12.76 20}
+            qa    {12.76 20}
+            qb    {13.99 20}
+            spare {13.72 20}
+            diode {12 2 2}
+            cap   {44.7 44.7}
+        }
+        bias {
+            {tau1 qc tau1}
+            {qa tau2 qb}
+            {tau1 spare tau1}
+        }
+        cascode {
+            {cas1 cas1 cas1 cas1}
+            {casq casq cas2}
+        }
+    }
+    s34 {
+        size {
+            tau1  {8.18 10}
+            tau2  {8.18 10}
+            qc    {8.03 10}
+            qa    {8.03 10}
+            qb    {9.18 10}
+            diode {20 2 2}
+            cap   {58.4 58.4}
+        }
+        bias {
+            {tau1 qc tau2 tau1}
+            {tau1 qa qb tau1}
+            {tau1 tau2 qc tau1}
+        }
+        cascode {
+            {cas1 cas1 cas1 cas1 cas1 cas1}
+            {casq casq casq cas2 cas2}
+        }
+    }
+    s58 {
+        size {
+            tau1  {8.45 10}
+            tau2  {7.51 10}
+            qc    {8.45 10}
+            qa    {8.03 10}
+            qb    {9.64 10}
+            spare {8.45 10}
+            diode {20 2 2}
+            cap   {69.0 69.0}
+        }
+        bias {
+            {tau1 tau2 tau1 spare qc tau1}
+            {tau1 qc qa qb tau2 tau1}
+            {tau1 qc spare tau1 tau2 tau1}
+        }
+        cascode {
+            {cas1 cas1 cas1 cas1 cas1 cas1 cas1 cas1}
+            {casq casq casq casq cas2 cas2 cas2}
+        }
+    }
+}
+
+if {![info exists env(HOHTAP_VARIANT)] || ![dict exists $variants $env(HOHTAP_VARIANT)]} {
+    error "set HOHTAP_VARIANT to one of [dict keys $variants]"
+}
+set variant $env(HOHTAP_VARIANT)
+array set size [dict get $variants $variant size]
+set top hohtap_section_$variant
 
 set kind(pair)        sky130_fd_pr__nfet_01v8_lvt
 set kind(diode)       sky130_fd_pr__nfet_01v8_lvt
@@ -31,6 +99,7 @@ set kind(qc)          sky130_fd_pr__nfet_01v8_lvt
 set kind(qa)          sky130_fd_pr__nfet_01v8_lvt
 set kind(qb)          sky130_fd_pr__nfet_01v8_lvt
 set kind(dummy)       sky130_fd_pr__nfet_01v8_lvt
+set kind(spare)       sky130_fd_pr__nfet_01v8_lvt
 set kind(switch)      sky130_fd_pr__nfet_01v8
 set kind(equaliser)   sky130_fd_pr__nfet_05v0_nvt
 set kind(cascode)     sky130_fd_pr__nfet_05v0_nvt
@@ -38,8 +107,6 @@ set kind(mirror)      sky130_fd_pr__pfet_01v8_lvt
 set kind(selfcascode) sky130_fd_pr__pfet_01v8_lvt
 set kind(tap)         sky130_fd_pr__pfet_01v8_lvt
 set kind(cap)         sky130_fd_pr__cap_mim_m3_1
-
-set top hohtap_section
 
 # rules used by the wiring
 set grid 0.005
@@ -339,12 +406,28 @@ foreach role [array names size] {
 load scratch -silent
 set runs {}
 
-# bias group in common centroid: every group is point-symmetric about the middle of row 1,
-# and xqa and xqb, which are never on together, straddle it
-set bias_rows {
-    {{dummy_0l dummy} {tau1_1 tau1} {qc_1 qc} {tau2_1 tau2} {tau1_2 tau1} {dummy_0r dummy}}
-    {{dummy_1l dummy} {tau1_3 tau1} {qa qa} {qb qb} {tau1_4 tau1} {dummy_1r dummy}}
-    {{dummy_2l dummy} {tau1_5 tau1} {tau2_2 tau2} {qc_2 qc} {tau1_6 tau1} {dummy_2r dummy}}
+# instance names in order of placement, one count for each role
+proc unit_name {role} {
+    global unit_count
+    if {![info exists unit_count($role)]} {set unit_count($role) 0}
+    return ${role}_[incr unit_count($role)]
+}
+
+# bias group near common centroid, dummies at the row ends
+# rows 1 and 2 both drop into channel 2, whose track order keeps their drops apart only where their
+# columns line up, so every row holds one count of units of one length
+set bias_rows {}
+foreach roles [dict get $variants $variant bias] {
+    if {[llength $roles] != [llength [lindex [dict get $variants $variant bias] 0]]} {
+        error "bias rows of $variant differ in length"
+    }
+    set row [llength $bias_rows]
+    set items [list [list dummy_${row}l dummy]]
+    foreach role $roles {
+        lappend items [list [unit_name $role] $role]
+    }
+    lappend items [list dummy_${row}r dummy]
+    lappend bias_rows $items
 }
 set mode_group [list {switcha switch} 1.0 {switchb switch}]
 set amplifier_row [list \
@@ -353,16 +436,17 @@ set amplifier_row [list \
     $group_gap {dp2 diode} {mp2 pair} {mn2 pair} {dn2 diode}]
 
 # cascode units in two abutted rows, the upper one set in by half a unit
-proc natives {names} {
+proc natives {roles} {
     set items {}
-    foreach name $names {
+    foreach role $roles {
         if {[llength $items]} {lappend items $::native_gap}
-        lappend items [list $name cascode]
+        lappend items [list [unit_name $role] cascode]
     }
     return $items
 }
-set cascode_lower [natives {cas1_1 cas1_2 cas1_3 cas1_4 cas1_5 cas1_6}]
-set cascode_upper [natives {casq_1 casq_2 casq_3 cas2_1 cas2_2}]
+lassign [dict get $variants $variant cascode] lower upper
+set cascode_lower [natives $lower]
+set cascode_upper [natives $upper]
 set mirror_row [list \
     {mdc1 selfcascode} {md1 mirror} {mo1 mirror} {moc1 selfcascode} $group_gap \
     {mdc2 selfcascode} {md2 mirror} {mo2 mirror} {moc2 selfcascode} {tap tap}]
@@ -381,7 +465,8 @@ set riser_nets {bias1 bias2 biasq vtau}
 set bias_left [expr {$plate_edge + $pitch * ([llength $riser_nets] + 1)}]
 set row1 [concat [lindex $bias_rows 1] 1.0 $mode_group]
 set width [expr {max(4 * $cap_reach + $cap_gap, $bias_left + [row_width $row1] + $plate_edge + 3 * $pitch,
-    [row_width $amplifier_row] + 2 * ($plate_edge + 3 * $pitch))}]
+    [row_width $amplifier_row] + 2 * ($plate_edge + 3 * $pitch), [row_width $mirror_row] + 2 * ($plate_edge + 3 * $pitch),
+    [row_width $cascode_lower] + 2 * ($plate_edge + ([llength $riser_nets] + 2) * $pitch))}]
 set centre [expr {$width / 2.0}]
 
 # channels 1 and 2 are made equal, so the three bias rows lie at one pitch
@@ -428,7 +513,7 @@ cellname delete scratch
 foreach {row end} {0 top 1 top 2 bottom} {
     foreach item [lindex $bias_rows $row] {
         lassign $item name role
-        if {$role eq "dummy"} {
+        if {$role in {dummy spare}} {
             lassign [strip $name L] xl yl1 yl2
             lassign [strip $name R] xr
             lassign [gate $name [expr {$end eq "top" ? "T" : "B"}]] gy
@@ -624,7 +709,7 @@ foreach first $runs {
         lassign $first x1 a1 b1 net1
         lassign $second x2 a2 b2 net2
         if {$net1 ne $net2 && $x1 <= $x2 && abs($x1 - $x2) < 0.46 && $a1 < $b2 + 0.46 && $a2 < $b1 + 0.46} {
-            puts "hohtap_section: metal2 of $net1 and $net2 meet near x = $x1, y = $a1 to $b1"
+            puts "$::top: metal2 of $net1 and $net2 meet near x = $x1, y = $a1 to $b1"
         }
     }
 }
@@ -646,7 +731,7 @@ foreach net {vin vout iout vtau qhigh qlow vdd vss} {
 }
 
 select top cell
-puts "hohtap_section: [format %.2f $width] x [format %.2f $height] um"
+puts "$top: [format %.2f $width] x [format %.2f $height] um"
 save $top
 gds write $top
 quit -noprompt

@@ -103,10 +103,10 @@ def test_lag_reads_the_phase():
 # the drawn section's netlist
 
 NETLIST = """* extracted
-.subckt hohtap_section vin vout iout vtau qhigh qlow vdd vss
+.subckt hohtap_section_s12 vin vout iout vtau qhigh qlow vdd vss
 X0 v1 vin tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2
 X1 v1 vss sky130_fd_pr__cap_mim_m3_1 l=57.6 w=57.6
-.ends hohtap_section
+.ends hohtap_section_s12
 .subckt hohtap_bias ibias vdd vss
 .ends hohtap_bias
 """
@@ -115,9 +115,9 @@ X1 v1 vss sky130_fd_pr__cap_mim_m3_1 l=57.6 w=57.6
 def test_open_section_exposes_v1(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
-    lines = model.open_section(netlist)
-    assert lines[0] == ".subckt hohtap_section_open vin vout iout vtau qhigh qlow vdd vss v1"
-    assert lines[-1] == ".ends hohtap_section_open"
+    lines = model.open_section(netlist, "hohtap_section_s12")
+    assert lines[0] == ".subckt hohtap_section_s12_open vin vout iout vtau qhigh qlow vdd vss v1"
+    assert lines[-1] == ".ends hohtap_section_s12_open"
     assert len(lines) == 4
 
 
@@ -125,10 +125,18 @@ def test_open_section_needs_a_v1_and_the_section(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST.replace(" v1 ", " n1 "))
     with pytest.raises(MeasureError, match="v1"):
-        model.open_section(netlist)
-    netlist.write_text(NETLIST.replace("hohtap_section", "other"))
+        model.open_section(netlist, "hohtap_section_s12")
+    netlist.write_text(NETLIST.replace("hohtap_section_s12", "other"))
     with pytest.raises(MeasureError, match="no subcircuit"):
-        model.open_section(netlist)
+        model.open_section(netlist, "hohtap_section_s12")
+
+
+def test_section_cells_reads_each_position(tmp_path):
+    assert model.section_cells() == ["hohtap_section_s12"] * 2 + ["hohtap_section_s34"] * 2 + ["hohtap_section_s58"] * 4
+    cascade = tmp_path / "cascade.spice"
+    cascade.write_text(model.CASCADE.read_text().replace("xs7 ", "xseven "))
+    with pytest.raises(MeasureError, match="xs7"):
+        model.section_cells(cascade)
 
 
 # the compiled model against its own equations

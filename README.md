@@ -17,14 +17,25 @@ Q above 2.63 holds for large inputs. A2 runs at a third of A1's current
 (tau2 = 3 tau1), which needs a feedback gain of only 1.13 times A1's for
 Q 2.8 and lowers the noise.
 
+The section is drawn in three variants whose capacitance rises along the
+cascade: hohtap_section_s12 (4.00 pF MIMs) serves sections 1 and 2,
+hohtap_section_s34 (6.82 pF) sections 3 and 4, and hohtap_section_s58
+(9.52 pF) sections 5 to 8. The noise that a section adds reaches tap 8 in
+proportion to 1/C, while the current that holds its fn grows as C fn, so
+the late sections, which carry most of the noise and the least current, get
+the most capacitance. Each variant's bias units scale with its capacitors,
+so fn follows the bias line alone. Q tapers from 2.8 in sections 1 and 2 to
+2.5 in section 8 at tt, because the late sections' peaks set the noise gain
+at tap 8 and the ring after a burst.
+
 Q is set by geometry alone. The tails of A1 and A2 and the feedback
-amplifier's bias are twelve unstacked nfet_01v8_lvt units of one length
-(L = 10 um) and nearly one width (7.1 to 8.2 um), in one model bin, every
-source on the section's own vss and every unit under its own native cascode
-unit on vtau, so the ratio of their currents does not move over the corners.
-The Q-mode pin qmode is a logic input: low selects one Q device (Q 2.8),
-high selects a second device of 14% more width in its place (Q 3.5), through
-two nfet switches in each section. One q-mode input for the whole cascade
+amplifier's bias in each variant are unstacked nfet_01v8_lvt units of one
+length and nearly one width, in one model bin, every source on the section's
+own vss and every unit under its own native cascode unit on vtau, so the
+ratio of their currents does not move over the corners. The Q-mode pin qmode
+is a logic input: low selects one Q device (Q 2.8), high selects a second,
+wider device in its place for 4.8% more Q current (Q 3.5), through two nfet
+switches in each section. One q-mode input for the whole cascade
 takes the pin. It is a Schmitt stage whose every static path is starved to
 under a nanoampere by devices on vtau1, and it drives full-swing qhigh and
 qlow lines to every section's switches, so each switch is hard on or hard
@@ -48,21 +59,23 @@ barely shifts it.
 
 ## Commands
 
-The main job, every sign-off check of the cascade on the drawn section:
+The main job, every sign-off check of the cascade on the drawn section variants:
 
     make signoff
 
 The tests, which run the measurements' own tests (pytest), draw the section
-and then run `signoff run` on every configuration in signoff/:
+variants and then run `signoff run` on every configuration in signoff/:
 
     make check
 
 `.ci/run` installs what these need and calls `make check`. One bench at one
 corner while designing: `make sim BENCH=ac CORNER=tt`. `make layout` draws
-the section into build/layout/, `make model` compiles the section model into
+the three section variants into build/layout/, `make model` compiles the section model into
 build/models/, and `make crossings` runs each block's shortest bench at the
 crossings of the ranges (outside CI). `make records` runs the long records
 with the section model into doc/records.rst (outside CI, about ten minutes).
+`make noise-breakdown` prints each section's share of the noise at tap 8
+(extracted sections) and each amplifier's (schematic) at ff_hot, outside CI.
 `make datasheet` writes the tables and
 curves of the datasheet, doc/datasheet.rst, from the last sign-off run in
 build/signoff/.
@@ -169,7 +182,7 @@ took 128 s.
 | ibias | PTAT reference current of 5 nA x T/300.15 K within 5%, drawn from vdd into the pin. The block holds the pin at least 0.75 V under vdd, so a source that gives nothing within 0.2 V of vdd serves. |
 | qmode | CMOS logic level referred to the host's ground, from a driver of 1 kOhm or less: low (0.3 vdd or less) for Q 2.8, high (0.7 vdd or more) for Q 3.5. The input switches between 0.44 and 0.60 vdd with 76 to 178 mV of hysteresis (see the design records). A weak pull-down, which takes 0.1 to 0.2 nA from a host that holds the pin high, selects Q 2.8 when the pin is left open. |
 | vtap1 to vtap8 | tap voltages, each loaded by the next section and at most 10 fF |
-| iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink |
+| iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink. Each is a quarter of its section's A2 mirror current, which scales with the variant's node capacitance, so for one swing at one fn taps 1 and 2 give 0.59 times and taps 5 to 8 1.39 times the current of taps 3 and 4. |
 
 The ground bench runs the cascade with the host's ground 10 mV above and
 below vss and with 10 mVpp at 1 MHz between them (rows ground_q,
@@ -187,8 +200,10 @@ with the host's reference applied, after supply ramps of 100 us and 10 ms.
 | hohtap_tap | mir iout vdd | scaled unidirectional current copy |
 | hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end replicas under the section's native cascode, self-cascoded 1:8 mirror, line-end drivers, start-up from vdd, tilt line of seven res_high_po segments |
 | hohtap_qmode | qmode vtau qhigh qlow vdd vss | Schmitt stage starved from vtau (a pull-down leg of two gate-source drops, a pull-up leg of four long pfets, a keeper from qhigh for the hysteresis), starved drivers of qhigh and qlow, pull-down on the pin |
-| hohtap_section | vin vout iout vtau qhigh qlow vdd vss | A1 and A3 on one pair of drains, A2, the bias group (six tau1 units, two tau2 units, two common Q units, xqa for Q 2.8 and xqb for Q 3.5) under eleven native cascode units, the q-mode switches on qlow and qhigh, two 6.05 pF cap_mim_m3_1, tap copy |
-| hohtap_cascade | vin qmode ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias, q-mode input on vtau1 and eight sections |
+| hohtap_section_s12 | vin vout iout vtau qhigh qlow vdd vss | section for positions 1 and 2: A1 and A3 on one pair of drains, A2, the bias group (four tau1 units, one tau2 device, one common Q unit, xqa for Q 2.8 and xqb for Q 3.5, all L = 20 um) under seven native cascode units, the q-mode switches on qlow and qhigh, two 4.00 pF cap_mim_m3_1, tap copy |
+| hohtap_section_s34 | vin vout iout vtau qhigh qlow vdd vss | section for positions 3 and 4: as s12 with six tau1 units, two tau2 units and two common Q units at L = 10 um under eleven cascode units, and two 6.82 pF MIMs |
+| hohtap_section_s58 | vin vout iout vtau qhigh qlow vdd vss | section for positions 5 to 8: as s12 with eight tau1 units, three tau2 units and three common Q units at L = 10 um under fifteen cascode units, and two 9.52 pF MIMs |
+| hohtap_cascade | vin qmode ibias vtap1 ... vtap8 iout1 ... iout8 vdd vss | bias, q-mode input on vtau1 and eight sections (s12, s12, s34, s34, s58, s58, s58, s58) |
 
 ## Design records
 
@@ -453,7 +468,7 @@ low.
 
 ## Layout
 
-![drawn section](doc/section_layout.png)
+![drawn section variants](doc/section_variants.png)
 
 The section is drawn by a Magic script, layout/hohtap_section.tcl, from the
 kit's device generators, and `make layout` writes
