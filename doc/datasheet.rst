@@ -42,7 +42,9 @@ A section is the improved section of Improved Implementation of the Silicon
 Cochlea (section IV-E). The forward amplifiers A1 and A2 are
 source-degenerated wide-range OTAs with one diode per side. The feedback
 amplifier A3 is a plain narrow OTA whose drains join A1's, so that the two
-share A1's mirror. C1 and C2 are 6.05 pF MIM capacitors (cap_mim_m3_1). A2 runs
+share A1's mirror. C1 and C2 are MIM capacitors (cap_mim_m3_1) of 4.00 pF in
+sections 1 and 2, 6.82 pF in sections 3 and 4 and 9.52 pF in sections 5 to 8,
+with tau currents in proportion. A2 runs
 at a third of A1's current (tau2 = 3 tau1). The tap copy is one PMOS on the gate
 of A2's mirror. A2's output current is proportional to the time derivative of
 the tap voltage, so every iout is a one-sided band-pass output.
@@ -90,7 +92,9 @@ Pins
    * - iout1 to iout8
      - current output
      - tap current copies, sourced from vdd into a diode-connected nfet_01v8
-       (W = L = 1 um) or a similar sink
+       (W = L = 1 um) or a similar sink. For one swing at one fn, taps 1 and 2
+       give 0.59 times and taps 5 to 8 1.39 times the current of taps 3 and 4,
+       as their sections' currents follow their capacitance.
 
 Every testbench drives and loads the cascade in this way. No supply sequence
 is needed. The cascade starts from a dead supply with the host's reference
@@ -156,16 +160,17 @@ Layout and area
 .. figure:: section_variants.png
    :width: 100%
 
-   The drawn section, from ``make layout-png``, which draws
-   build/layout/hohtap_section.gds as written by ``make layout``.
+   The three drawn section variants (s12, s34, s58), from ``make layout-png``,
+   which draws build/layout/hohtap_section_s12.gds, _s34.gds and _s58.gds as
+   written by ``make layout``.
 
-The section is drawn by a Magic script from the kit's device generators. The
-two MIM capacitors set its width and face each other across a 4.5 um gap,
-and the devices stand in rows of mirrors, amplifiers, native cascode units and
-three bias rows, most of them under the capacitors. The bias group shares one centroid, in
-three rows of four with a dummy at each row end, as the
-pseudoquad of Improved Implementation of the Silicon Cochlea (section IV-C)
-does for its bias transistors.
+The section is drawn in three variants by one Magic script from the kit's
+device generators. The two MIM capacitors face each other across a 4.5 um
+gap, and the devices stand in rows of mirrors, amplifiers, native cascode
+units and three bias rows, most of them under the capacitors. The bias group
+of each variant stands in three rows about one centroid with a dummy at each
+row end, as the pseudoquad of Improved Implementation of the Silicon Cochlea
+(section IV-C) does for its bias transistors.
 
 .. list-table::
    :header-rows: 1
@@ -174,19 +179,25 @@ does for its bias transistors.
    * - Part
      - Area
      - Basis
-   * - section
-     - 118.2 um x 81.8 um, 9646 um2
+   * - section, positions 1 and 2 (s12)
+     - 117.7 um x 104.7 um, 12302 um2
+     - drawn, the bounding box of the GDS
+   * - section, positions 3 and 4 (s34)
+     - 125.0 um x 84.5 um, 10540 um2
+     - drawn, the bounding box of the GDS
+   * - section, positions 5 to 8 (s58)
+     - 146.2 um x 85.5 um, 12474 um2
      - drawn, the bounding box of the GDS
    * - eight sections
-     - 77165 um2
-     - eight times the drawn section, without the wiring between them
+     - 95580 um2
+     - the sum of the drawn sections, without the wiring between them
    * - bias block
      - not drawn
      - Its seven res_high_po segments have 4508 um2 of body, and its three
        MIM capacitors 2600 um2. Their sum, 7108 um2, is a lower estimate,
        because it leaves out 38 transistors and the wiring.
    * - cascade
-     - about 0.084 mm2
+     - about 0.103 mm2
      - estimate, the two lines above
 
 Changes from the original design
@@ -336,16 +347,18 @@ Capacitance and device sizes
 
 The original uses capacitors of about 1 pF (section II-B) and 6 um x 6 um
 devices with 12 um x 12 um bias transistors (section V). Noise power at a fixed
-fn and Q falls as the capacitance, so hohtap uses 6.05 pF MIM capacitors, and
-the extraction adds about 0.3 pF of wiring to each. The bias units have 71 to
-82 um2 of gate each, 880 um2 in a section, and the mirror devices 160 um2. A
-larger mirror raised Q through its pole. The sigma rows in the table hold the
-result.
+fn and Q falls as the capacitance, and the current that holds fn rises with
+it, so hohtap puts the capacitance where the noise at tap 8 comes from: 4.00,
+6.82 and 9.52 pF MIM capacitors in sections 1 and 2, 3 and 4, and 5 to 8, to
+which the extraction adds 0.23 to 0.47 pF of wiring. The bias units have 75
+to 366 um2 of gate each, 987 to 2254 um2 in a section, and the mirror devices
+160 um2. A larger mirror raised Q through its pole. The sigma rows in the
+table hold the result.
 
 Tap current copy
 ~~~~~~~~~~~~~~~~
 
 The tap copy is the original's scaled unidirectional copy (section IV-D), a
 pfet_01v8_lvt of a quarter of the mirror width (W2.5) at the mirror length, with its
-source on vdd. There is no tilted sink line, and the scale is the same at
-every tap.
+source on vdd. There is no tilted sink line, and the copy ratio is the same
+at every tap, while A2's current follows each variant's capacitance.

@@ -267,10 +267,12 @@ findings as listed. Findings 17 and 19 remain open rows in signoff/pending.
        C. A trial with r = tau2/tau1 = 3, unstacked bias devices,
        capacitance by position and a Q taper reached 494 uV at ff_hot.
      - the open row
-     - r = 3, every bias device an unstacked unit of one length, the lower
-       mean Q. Capacitance by position is not yet built.
-     - noise row (attempt 4 in the design records), listed in
-       signoff/pending
+     - r = 3, every bias device an unstacked unit of one length and the
+       lower mean Q (attempt 4, 522 uV at ff_hot), then capacitance by
+       position in three drawn variants sized from the per-device breakdown,
+       with a Q taper from 2.8 to 2.5 (attempt 5, 473 uV at ff_hot with
+       276.7 nA at tt).
+     - noise row, met; attempts 4 and 5 in the design records
 
 Review of the second design
 ---------------------------
@@ -286,6 +288,11 @@ The CI run of ``.ci/run`` on a clean clone at 73da7f0 ends the cascade's
 configuration in SIGNOFF OPEN with only the noise, burst_samples and
 burst_headroom rows open, and the drawn section's in SIGNOFF PASS, in 20
 minutes on 8 cores.
+With capacitance and Q by position in three drawn variants (attempt 5,
+findings 21 and 24), the CI run on a clean clone at 14868f9 ends the
+cascade's configuration in SIGNOFF OPEN with only burst_samples and
+burst_headroom open, and each variant's configuration in SIGNOFF PASS, in
+27 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -328,9 +335,9 @@ minutes on 8 cores.
      - The noise row's pending line asked for out_of_reach while its own
        records named an untried lever, capacitance by position.
      - blocks release
-     - The pending line asks for no out_of_reach until capacitance and Q
-       by position are built and recorded.
-     - noise row, listed in signoff/pending
+     - No out_of_reach was asked for. Capacitance and Q by position were
+       built (attempt 5) and the row is met, so it left signoff/pending.
+     - noise row; attempt 5 in the design records
    * - 25
      - The stretch burst was printed met from the nominal die only. Six of
        eight fixed-seed samples of the Q 3.5 burst at section 1 at ff_hot

@@ -816,3 +816,76 @@ Fix
    run (nominal devices, both qmode levels and 40 samples) reached their
    point by gmin stepping and sample 39 by source stepping, none by the
    transient.
+
+Sigma of Q at 0.11 in the smallest variant
+------------------------------------------
+
+Symptom
+   With four L = 10 um tau1 units and two Q units, the first variant gave
+   sigma(Q)/Q of 0.110 in section 2 over 40 samples at tt against 0.12,
+   with two dies at Q 3.65 and 3.95, while section 1 gave 0.075.
+
+Cause
+   The variant's smaller capacitors take two thirds of the bias units, and
+   Q follows the ratio of the Q current to the tau1 current about six times
+   over, so the units' mismatch reached Q through half the gate area.
+
+Fix
+   The first variant's bias units are L = 20 um at twice the width, four
+   times the area, which gave 0.041 and 0.042 in sections 1 and 2.
+
+The extraction raised the first variant's Q over its window
+-----------------------------------------------------------
+
+Symptom
+   Sized on the schematic with 0.35 pF of estimated wiring on each
+   capacitor node, section 1 gave Q 3.04 at ff_hot, and 3.26 once
+   extracted, over the 3.22 of the specification.
+
+Cause
+   The first variant's wiring is only 0.23 pF a node, and the parasitic
+   capacitance of its mirrors weighs most against its 4.00 pF capacitors,
+   so the mirror's pole sits nearest fn and raises Q most.
+
+Fix
+   The Q devices were narrowed by 1.4% on the extracted variant, which gave
+   3.02 at ff_hot. Each variant's Q is now set from its extraction.
+
+The section bench could not pick a variant
+------------------------------------------
+
+Symptom
+   A wrapper subcircuit in each variant configuration's own include,
+   around the variant that it serves, stopped signoff with "bench section
+   instantiates none of the cells". With ngspice's .if choosing the
+   variant in the deck, every run stopped on "Undefined parameter [rrdl]".
+
+Cause
+   signoff looks for the configuration's cell among the deck's own
+   instances, not in the configuration's includes. With any .if in a deck,
+   ngspice evaluates the kit's unused model lines, and rrdl is defined only
+   in the high-resistance corner file.
+
+Fix
+   The section bench drives each of the three variants in its own chain on
+   its own bias, and writes only the chain that the configuration names.
+
+A larger dc shift under the burst in the first variant
+------------------------------------------------------
+
+Symptom
+   With capacitance by position, section 1 shifted by 1.78 mV under its
+   burst at tt (1.22 mV in the single section of 6.05 pF), the nominal
+   section-1 burst left 0.77 mVpp at ss_cold against 0.32 mVpp, and 20 of
+   40 samples at ss_cold were over 1 mVpp against 11.
+
+Cause
+   Found on scratch copies of the schematic: the smaller capacitors and
+   currents of the first variant with the full amplifiers. The s34 variant
+   in its place shifted section 1 by 0.68 mV, a lower Q left the shift as
+   it was, and narrower source diodes cut it.
+
+Fix
+   The first variant's wide amplifiers (hohtap_ota_wide_s12) take source
+   diodes of W12 in place of W20, which gave 1.00 mV of shift, 0.43 mVpp at
+   ss_cold and 14 of 40 samples, with the Q devices narrowed to hold Q.

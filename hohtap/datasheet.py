@@ -60,7 +60,7 @@ LABELS = {
     "fn_first_ibias_limits": "fn of section 1 with ibias 5% low and high, each sample",
     "fn_last_ibias_limits": "fn of section 8 with ibias 5% low and high, each sample",
     "q_mean": "mean section Q over the samples",
-    "section_q": "Q of the drawn section alone, at the bias of sections 1 and 8",
+    "section_q": "Q of the drawn section variant alone, at the bias of the first and last position that it serves",
     "thd": "THD at tap 1, 60 mVpp at fn of section 1",
     "noise": "noise at tap 8, 100 Hz to 10 kHz, rms",
     "supply": "supply current, nominal devices",

@@ -92,63 +92,65 @@ in signoff/pending, which CI prints.
 
 The cascade's figures below come from one run of
 `signoff run signoff/hohtap.toml` in which every section is the extracted
-layout (wiring capacitance from Magic) and the bias block and q-mode input are
+layout of its variant (wiring capacitance from Magic) and the bias block and q-mode input are
 their schematics with junction areas and estimated wire loads. signoff's own
 table calls these figures schematic, because the configuration is of kind
 models and those blocks are not drawn. The model rows compare the cascade of
 eight Verilog-A section models with that transistor cascade (see Model). The
-run was the CI run of `.ci/run` on a clean clone at commit 73da7f0. The
+run was the CI run of `.ci/run` on a clean clone at commit 14868f9. The
 corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
 high) and ff_hot (70 C, 1.98 V, resistors and capacitors low).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 33.0 | 41.2 | 26.2 | met |
-| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 32.8 | 38.6 | 26.2 | met |
-| burst ripple, worst section (mVpp) | at most 1 | 0.44 | 0.32 | 0.61 | met |
-| section-1 burst ripple, 40 samples (mVpp) | at most 1 | 0.19 to 2.86 | 0.17 to 2.47 | 0.03 to 3.39 | missed (13, 11 and 14 samples over) |
-| smallest vds of the pair devices, cascodes, bias units and equalisers, sections 1 to 3, section-1 burst (U_T) | at least 4 | | 1.11 | 0.96 | missed |
-| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.271 | 1.265 | 1.279 | met |
-| fn1, 40 samples (Hz) | 3000 to 5000 | 3597 to 4091 | 3191 to 3665 | 4087 to 4604 | met |
-| fn8, 40 samples (Hz) | 300 to 700 | 488 to 518 | 436 to 465 | 550 to 581 | met |
-| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3422 to 4289 | 3035 to 3841 | 3889 to 4826 | met |
-| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 464 to 544 | 414 to 488 | 523 to 610 | met |
-| mean section Q, 40 samples | 2.38 to 3.22 | 2.72 | 2.64 | 2.83 | met |
-| Q of sections 1 to 8, nominal devices | 2.38 to 3.22 | 2.80 to 2.56 | 2.69 to 2.50 | 2.96 to 2.62 | met |
-| sigma of Q over mean, worst section | at most 0.12 | 0.075 | 0.079 | 0.070 | met |
-| mean section Q, qmode at 0.3 vdd | 2.38 to 3.22 | 2.71 | 2.63 | 2.82 | met |
-| mean section Q, qmode left open (100 GOhm to vdd) | 2.38 to 3.22 | 2.71 | 2.63 | 2.82 | met |
-| taps 20 to 25 ms after a 10 ms qmode edge, rising and falling (mVpp) | at most 1 | 0.0003 | 0.0008 | 0.0001 | met |
-| mean Q, host's ground 10 mV below and above vss | 2.38 to 3.22 | 2.71 | 2.62 to 2.63 | 2.82 | met |
-| mean Q, 10 mVpp at 1 MHz on the host's ground (step fit) | 2.38 to 3.22 | 2.78 | 2.69 | 2.90 | met |
-| section-1 burst, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.43 to 0.45 | 0.30 to 0.32 | 0.61 to 0.62 | met |
-| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 2.38 | 2.40 | 2.30 | met |
-| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 438 | 378 | 522 | missed |
-| supply current (nA) | at most 300 | 276.3 | | | met |
-| supply current, qmode at 0.3 and 0.7 vdd (nA) | at most 300 | 276.3, 279.5 | | | met |
-| supply current, 40 samples (nA) | at most 300 | 260.2 to 290.1 | | | met |
-| change of the supply current over its 2 ms record, 40 samples (nA) | at most 0.5 | 0.23 worst | | | met |
-| linear range ratio, wide over narrow | at least 1.23 | 2.06 | 2.08 | 2.05 | met |
-| phase margin, worst of three loops (deg) | at least 60 | 65.2 | 66.7 | 63.4 | met |
-| tap 8 DC shift from 1.62 to 1.98 V supply (mV) | at most 10 | 1.56 | 1.60 | 1.54 | met |
-| gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.068 | 0.055 | 0.081 | met |
-| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.022 | 0.026 | 0.022 | met |
-| model cascade's fn1 (Hz) | 3000 to 5000 | 3878 | 3456 | 4377 | met |
-| model cascade's fn8 (Hz) | 300 to 700 | 506 | 453 | 568 | met |
-| stretch: mean Q in the Q 3.5 mode (qmode at 0.7 vdd) | 2.975 to 4.025 | 3.56 | 3.43 | 3.73 | met |
-| stretch: burst in the Q 3.5 mode, nominal devices (mVpp) | at most 1 | 0.63 | 0.59 | 0.90 | met |
+| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 33.0 | 39.4 | 26.2 | met |
+| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 32.7 | 35.7 | 26.3 | met |
+| burst ripple, worst section (mVpp) | at most 1 | 0.37 | 0.43 | 0.43 | met |
+| section-1 burst ripple, 40 samples (mVpp) | at most 1 | 0.07 to 2.38 | 0.15 to 2.50 | 0.08 to 2.11 | missed (12, 14 and 8 samples over) |
+| smallest vds of the pair devices, cascodes, bias units and equalisers, sections 1 to 3, section-1 burst (U_T) | at least 4 | | 1.07 | 0.92 | missed |
+| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.281 | 1.275 | 1.276 | met |
+| fn1, 40 samples (Hz) | 3000 to 5000 | 3590 to 4132 | 3253 to 3785 | 3987 to 4522 | met |
+| fn8, 40 samples (Hz) | 300 to 700 | 486 to 508 | 434 to 456 | 548 to 570 | met |
+| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3416 to 4331 | 3096 to 3966 | 3793 to 4741 | met |
+| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 462 to 533 | 413 to 479 | 521 to 598 | met |
+| mean section Q, 40 samples | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
+| Q of sections 1 to 8, nominal devices | 2.38 to 3.22 | 2.81 to 2.50 | 2.67 to 2.47 | 3.01 to 2.53 | met |
+| sigma of Q over mean, worst section | at most 0.12 | 0.064 | 0.067 | 0.059 | met |
+| mean section Q, qmode at 0.3 vdd | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
+| mean section Q, qmode left open (100 GOhm to vdd) | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
+| taps 20 to 25 ms after a 10 ms qmode edge, rising and falling (mVpp) | at most 1 | 0.0002 | 0.0005 | 0.0001 | met |
+| mean Q, host's ground 10 mV below and above vss | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
+| mean Q, 10 mVpp at 1 MHz on the host's ground (step fit) | 2.38 to 3.22 | 2.69 | 2.62 | 2.79 | met |
+| section-1 burst, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.37 to 0.40 | 0.41 to 0.44 | 0.41 | met |
+| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 2.65 | 2.66 | 2.58 | met |
+| noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 399 | 348 | 474 | met |
+| supply current (nA) | at most 300 | 276.4 | | | met |
+| supply current, qmode at 0.3 and 0.7 vdd (nA) | at most 300 | 278.7, 279.6 | | | met |
+| supply current, 40 samples (nA) | at most 300 | 262.4 to 289.8 | | | met |
+| change of the supply current over its 2 ms record, 40 samples (nA) | at most 0.5 | 0.21 worst | | | met |
+| linear range ratio, wide over narrow, both wide amplifiers | at least 1.23 | 2.06 | 2.08 | 2.05 | met |
+| phase margin, worst of three loops (deg) | at least 60 | 69.3 | 71.6 | 67.1 | met |
+| tap 8 DC shift from 1.62 to 1.98 V supply (mV) | at most 10 | 1.52 | 1.55 | 1.51 | met |
+| gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.046 | 0.038 | 0.053 | met |
+| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.015 | 0.014 | 0.013 | met |
+| model cascade's fn1 (Hz) | 3000 to 5000 | 3886 | 3536 | 4291 | met |
+| model cascade's fn8 (Hz) | 300 to 700 | 500 | 448 | 562 | met |
+| stretch: mean Q in the Q 3.5 mode (qmode at 0.7 vdd) | 2.975 to 4.025 | 3.47 | 3.36 | 3.63 | met |
+| stretch: burst in the Q 3.5 mode, nominal devices (mVpp) | at most 1 | 0.52 | 0.60 | 0.62 | met |
 
-The noise row (after four recorded attempts), the 40-sample burst row and
-the headroom row (after three each) are missed and stand in signoff/pending
-with their records in the design records, so the run ends in SIGNOFF OPEN.
-The three planted circuit faults are caught. The drawn section alone passes
-its own configuration, signoff/hohtap_section.toml, with SIGNOFF PASS (see
-Layout). The datasheet, doc/datasheet.rst, holds the full table with each
+The noise row is met in attempt 5, capacitance and Q by position (see the
+design records). The 40-sample burst row and the headroom row, after three
+recorded attempts each, are missed and stand in signoff/pending with their
+records in the design records, so the run ends in SIGNOFF OPEN. The three
+planted circuit faults are caught, the switch fault on section 1 of the
+first variant. Each drawn variant alone passes its own configuration,
+signoff/hohtap_section_s12.toml, _s34.toml and _s58.toml, with SIGNOFF PASS
+(see Layout). The datasheet, doc/datasheet.rst, holds the full table with each
 row's run and source.
 
-At ff_hot, gmin and source stepping fail on seven of the ac runs (samples
-20, 34 and 40 at one or more ibias settings), and ngspice falls back to a
-transient. The fixture runs that transient for 20 ms, so it ends settled
+On four of the ac runs (ss_cold sample 6 with ibias nominal and 5% high,
+ff_hot samples 4 and 19 with ibias 5% high), gmin and source stepping fail
+and ngspice falls back to a transient. The fixture runs that transient for 20 ms, so it ends settled
 (see doc/failures.rst), and signoff notes each such run. The idle current at
 ff_hot depends on which path finds the operating point, by about 1%, which
 is not traced yet (see doc/failures.rst). Every idle-current run at tt took
@@ -163,14 +165,18 @@ not traced on these dies. At Q 2.8 the same failure follows the DC shift
 that a die's mismatch builds up in the first sections (see Burst over
 mismatch, cause).
 
-That CI run took 20 minutes 1 second on 8 cores, against an aim of 30. The
-sign-off of the cascade's configuration spent 1013 s in its rows and 153 s
-in its faults, and the drawn section's configuration took 22 s. The longest
-single runs were the section-1 bursts under the 1 MHz ground ripple, 5.4 to
-7.0 minutes each on the fully loaded machine, which start first, and the
-Q fits under the same ripple, 4.3 to 4.6 minutes. A burst run took 17 s on
-average and an ac run 6 s, and the slowest start-up (ff_hot, 100 us ramp)
-took 128 s.
+That CI run took 27 minutes 15 seconds on 8 cores, against an aim of 30.
+The sign-off of the cascade's configuration spent 1398 s in its rows and
+184 s in its faults, and each variant's configuration about 20 s. The
+longest single runs were the section-1 bursts under the 1 MHz ground
+ripple, 6.3 to 7.6 minutes each on the fully loaded machine, which start
+first, and the Q fits under the same ripple, 4.9 to 5.5 minutes (from the
+run folders' file times). A burst run took 25 s on average on the loaded
+machine (22 s alone on an idle one) and an ac run 8 s, and the slowest
+start-up (ff_hot, 100 us ramp) took 148 s. The margin to the 30 minutes is
+small, and the burst runs, which hold a third of the sign-off's run time,
+still solve their operating point twice (once for the ac run that finds
+fn and once for the transient).
 
 ## Interface
 
@@ -330,11 +336,42 @@ made on the first design of the section and were not rerun on the second.
   470, 410 and 557 uV with 279.3 nA (`signoff sim` noise and idd, schematic
   sections without the extraction's wiring). The row stays missed by 4% at
   ff_hot, the best figure so far. Capacitance by position is not built.
+- Noise, attempt 5, capacitance and Q by position. The per-device
+  breakdown of .noise at ff_hot on attempt 4 (`make noise-breakdown`,
+  extracted sections) gave sections 1 to 8 8.9, 11.2, 13.9, 16.3, 17.4,
+  15.6, 10.6 and 5.5% of the noise power at tap 8, and the bias block
+  0.7%. At a fixed sum of C fn (the core current), the sum of w_k/C_k is
+  least for C_k in proportion to sqrt(w_k/fn_k), which over three groups of
+  positions (1 and 2, 3 and 4, 5 to 8) gives 0.68, 1.12 and 1.54 times
+  attempt 4's node capacitance and about 6% less rms noise. The three drawn
+  variants take 4.00, 6.82 and 9.52 pF MIMs, to which the extraction adds
+  0.23, 0.35 and 0.47 pF, with four, six and eight tau1 units, so each
+  variant's tau current follows its capacitance and fn follows the bias
+  line alone. Each variant's Q devices set its own Q, which tapers from
+  2.81 in section 1 to 2.50 in section 8 at tt. The noise came to 398 uV
+  at tt, 347 uV at ss_cold and 473 uV at ff_hot with 276.7 nA at tt and
+  at most 290.2 nA over 40 samples (`signoff sim` noise_breakdown and idd,
+  extracted variants), so the row is met. The breakdown at ff_hot moved to
+  14.4, 18.3, 13.8, 16.3, 12.9, 11.6, 7.9 and 4.2%, with A1 56%, A3 33%
+  and A2 10% of it on the schematic. Section 1's Q hardly reaches tap 8:
+  lowering it from 3.26 to 3.02 at ff_hot moved the noise from 473.6 to
+  473.0 uV, because the first sections' noise passes the cascade only below
+  fn8, where no section peaks. The first sizing of the first variant, four
+  L = 10 tau1 units, left sigma(Q)/Q of section 2 at 0.110 over 40 samples
+  at tt, with two dies at Q 3.65 and 3.95, and its units were made L = 20
+  at twice the width (0.042). The variants' burst is in Burst over
+  mismatch, attempts.
 - Q over the corners, second design. With every bias device a unit of
   nearly one width and one length, the Q-to-tau1 current ratio moved by
   0.1% from ss_cold to ff_hot (operating points, schematic), and the mean Q
-  of the sign-off run rises from 2.62 at ss_cold to 2.81 at ff_hot, mostly
-  through the mirror's pole.
+  rises from ss_cold to ff_hot, mostly through the mirror's pole. The
+  rise is largest in the first variant (2.67 to 3.01 in section 1,
+  extracted), whose smaller capacitors put the mirror's pole nearest fn.
+  The Q devices of a variant are within 6% of its tau1 units' width,
+  because a device of 14.5 um carries 2.3% more current density than one
+  of 7.31 um at ss and 0 C and 0.5% more at ff and 70 C (operating points,
+  L = 10 um), a drift that would move Q by several percent over the
+  corners.
 - Burst over mismatch, cause. On 12 fixed-seed samples of the section-1
   burst at ff_hot (`signoff sim signoff/hohtap.toml burst --corner ff_hot
   --schematic --samples 12 --at section=1`), the ripple is always at tap 8
@@ -373,6 +410,25 @@ made on the first design of the section and were not rerun on the second.
   devices and the source diodes, which area cuts only as its square root,
   and a lower Q in the late sections needs a Q taper that one drawn section
   cannot give.
+  The section variants changed the row as follows (`signoff sim
+  signoff/hohtap.toml burst --corner tt,ss_cold,ff_hot --samples 40 --at
+  section=1`, extracted variants, the same seeds for both sizings):
+
+  | design | nominal, tt / ss_cold / ff_hot (mVpp) | over 1 mVpp of 40, tt / ss_cold / ff_hot | worst (mVpp) |
+  |---|---|---|---|
+  | attempt 3 (CI run at 73da7f0) | 0.44 / 0.32 / 0.61 | 13 / 11 / 14 | 3.39 |
+  | variants, source diodes of the pair's width | 0.64 / 0.77 / 0.61 | 16 / 20 / 14 | 2.59 |
+  | variants, first variant's diodes at three fifths of the pair's width | 0.37 / 0.43 / 0.43 | 12 / 14 / 8 | 2.50 |
+
+  In the first sizing, section 1 itself shifted by 1.78 mV at tt under its
+  burst, against 1.22 mV in attempt 3, and taps 1 to 4 by 2.76 mV against
+  2.13 mV. Scratch copies on the schematic placed the cause in the first
+  variant's smaller capacitors and currents: the s34 variant at positions
+  1 and 2 shifted section 1 by 0.68 mV, a Q of 2.61 in place of 2.85 left
+  the shift as it was, and a mirror of half the width raised it. Narrower
+  source diodes in the first variant's wide amplifiers (W12 in place of
+  W20, hohtap_ota_wide_s12) bring section 1's shift to 1.00 mV and raise
+  its Q, which its Q devices take back. The row stays open.
 - Crossings. `make crossings` ran func, range, loop, startup and ac at ff,
   70 C and 1.62 V with resistors and capacitors low, at ss, 0 C and 1.62 V
   with them low, and at ff, 70 C and 1.98 V with them high (extracted
@@ -443,12 +499,14 @@ model's fn1 and fn8 to the specification's windows.
 
 | corner | tap 8 peak, transistors (dB) | tap 8 peak, model (dB) | difference (dB) |
 |---|---|---|---|
-| tt | 20.093 | 20.071 | 0.022 |
-| ss_cold | 19.780 | 19.754 | 0.025 |
-| ff_hot | 20.396 | 20.374 | 0.022 |
+| tt | 19.777 | 19.763 | 0.015 |
+| ss_cold | 19.589 | 19.574 | 0.014 |
+| ff_hot | 20.014 | 20.001 | 0.013 |
 
 The figures come from the model bench in the sign-off run (extracted
-sections, schematic bias block and q-mode input) of the CI run at 73da7f0. The circuit fault
+section variants, schematic bias block and q-mode input) of the CI run at
+14868f9. Each position's block runs use the variant that the cascade
+places there. The circuit fault
 tests/faults/line_end_units_dropped.patch drops two of line end 8's six
 units, which raises every saturation current that the model takes by half
 and moves the model's fn1 out of its window, so the row model_fn_first
@@ -470,34 +528,52 @@ low.
 
 ![drawn section variants](doc/section_variants.png)
 
-The section is drawn by a Magic script, layout/hohtap_section.tcl, from the
-kit's device generators, and `make layout` writes
-build/layout/hohtap_section.gds. It measures 118.2 um by 81.8 um (9646 um2).
-The two MIM capacitors (55 um by 55 um) set the width. They face each other
-across a 4.5 um gap where their top plates come down to the wiring, and cover
-the mirror, amplifier and cascode rows and the upper bias row. The devices
-stand in seven rows.
+The section is drawn in three variants by one Magic script,
+layout/hohtap_section.tcl, from the kit's device generators, and
+`make layout` writes build/layout/hohtap_section_s12.gds, _s34.gds and
+_s58.gds, running Magic once for each with HOHTAP_VARIANT naming it. The
+sizes common to every variant (amplifiers, mirrors, tap copy, switches,
+cascode unit, dummies) stand in one table at the top of the script, and
+each variant has its own table of bias units, source diodes and
+capacitors, with its bias rows and cascode rows.
+
+| variant | positions | size (um) | area (um2) | MIMs (um) | bias units | cascode units |
+|---|---|---|---|---|---|---|
+| hohtap_section_s12 | 1, 2 | 117.71 x 104.70 | 12302 | 44.7 x 44.7 | 8, L = 20 um | 7 |
+| hohtap_section_s34 | 3, 4 | 125.02 x 84.50 | 10540 | 58.4 x 58.4 | 12, L = 10 um | 11 |
+| hohtap_section_s58 | 5 to 8 | 146.22 x 85.50 | 12474 | 69.0 x 69.0 | 16, L = 10 um | 15 |
+
+The two MIM capacitors face each other across a 4.5 um gap where their top
+plates come down to the wiring, and cover the mirror, amplifier and cascode
+rows. The devices stand in seven rows.
 
 | row | devices, left to right |
 |---|---|
 | mirrors (top) | A1's mirror (xmdc, xmd, xmo, xmoc), A2's mirror in the same order, tap copy |
 | amplifiers | A1's diode, pair and diode (two fingers each), A3's pair, both start-up clamps, the four equalisers (A1's xep and xen, A2's xen and xep), A2's diode, pair and diode |
-| cascodes, upper | xcasq_1 to xcasq_3, xcas2_1, xcas2_2, set in by half a unit |
-| cascodes, lower | xcas1_1 to xcas1_6 |
-| bias, upper | dummy, xtau1_5, xtau2_2, xqc_2, xtau1_6, dummy |
-| bias, middle | dummy, xtau1_3, xqa, xqb, xtau1_4, dummy, then the q-mode switches xswitcha and xswitchb |
-| bias, lower | dummy, xtau1_1, xqc_1, xtau2_1, xtau1_2, dummy |
+| cascodes, upper | the Q stack's units, then A2's, set in by half a unit |
+| cascodes, lower | A1's units |
+| bias, three rows | the bias group in common centroid, with a dummy at each end of a row and the q-mode switches at the right of the middle row |
 
-The twelve bias devices form a common centroid of three rows by four
-columns. Each of the tau1, tau2 and qc groups is point-symmetric about the
+| variant | lower bias row | middle bias row | upper bias row |
+|---|---|---|---|
+| s12 | tau1, qc, tau1 | qa, tau2, qb | tau1, spare, tau1 |
+| s34 | tau1, qc, tau2, tau1 | tau1, qa, qb, tau1 | tau1, tau2, qc, tau1 |
+| s58 | tau1, tau2, tau1, spare, qc, tau1 | tau1, qc, qa, qb, tau2, tau1 | tau1, qc, spare, tau1, tau2, tau1 |
+
+In s34 each of the tau1, tau2 and qc groups is point-symmetric about the
 middle of the centre row, and xqa and xqb, which are never on together,
-straddle that point. The three rows are placed at one pitch, so the centroid
-holds in both directions. The dummies at the row ends have the bias devices'
-width and a 4 um gate, with gate, source and drain on vss. The natives of a
-row stand 0.1 um apart because their n tip implants need 0.7 um of space.
-The eleven cascode units (W = 0.6 um, L = 12 um) form one block of two abutted rows in one thick-oxide region, the
-four equalisers a second one in the amplifier row. Neighbouring devices
-share their guard rings, across rows too in the cascode block.
+straddle that point. In s12 the four tau1 units stand at the corners, qc
+in the middle of the lower row and tau2 between xqa and xqb. In s58 the
+lower and upper rows are point-symmetric, and the third qc and tau2 units
+stand in the middle row beside xqa and xqb. The rows have one length in each variant, because
+the middle and upper rows drop into one channel, and a spare at the units'
+length fills an empty slot with every terminal on vss. The dummies at the
+row ends have a 4 um gate with gate, source and drain on vss. The natives
+of a row stand 0.1 um apart because their n tip implants need 0.7 um of
+space. The cascode units (W = 0.6 um, L = 12 um) form one block of two
+abutted rows in one thick-oxide region, the four equalisers a second one
+in the amplifier row. Neighbouring devices share their guard rings.
 
 The wiring runs in metal1 tracks in the channels between the rows, reached
 from each device by metal2. The lower cascode row drops into the channel
@@ -505,8 +581,7 @@ over the upper bias row and the upper one into the channel under the
 amplifier row. The bias channels and both cascode channels are joined by
 metal2 risers at the left edge, and tail1 by one riser at the left end of
 the cascode block. Metal3 and above are left to the capacitors, whose bottom
-plates are on vss and reach it at their outer edges, where the vss risers
-run up past the capacitors' lower edge.
+plates are on vss and reach it at their outer edges.
 
 | port | track |
 |---|---|
@@ -517,46 +592,53 @@ run up past the capacitors' lower edge.
 | vdd | metal1 rail on the mirror row's outer guard ring, full width |
 | vss | metal1 rail on the lower bias row's outer guard ring, full width |
 
-Every device size is set in one table at the top of the script, and the rows
-and channels are placed from the generators' drawn frames. A change of size
-is made in that table, followed by `make layout` and
-`signoff run signoff/hohtap_section.toml`. The script stops if two nets that
-share a track's height would meet along it. The section's configuration reads
-the built GDS, so `make layout` must run before `make check`. LVS names the
-extracted nets after the schematic, so benches probe inner nets such as
-v(xdut.xs1.tail1) on the drawn section too.
+A change of size is made in the tables, followed by `make layout` and
+`signoff run signoff/hohtap_section_sNN.toml`. The script stops if two nets
+that share a track's height would meet along it, or if a variant's bias
+rows differ in length. LVS names the extracted nets after the schematic,
+so benches probe inner nets such as v(xdut.xs1.tail1) on the drawn
+variants too.
 
-The configuration of kind analog, signoff/hohtap_section.toml, runs DRC,
-LVS against the section's schematic and its children's (listed together as
-the schematic), extraction of wiring capacitance, and the section bench on
-the extracted netlist. The bench biases vtau with a PTAT current of
-6.37 nA x T/300.15 K x 8^(-(k-1)/7) into one tau unit (W = 7.31 um,
-L = 10 um) under the section's native cascode, where k is the first cascade
-position that the drawn section serves (served = 1) or the last (served = 2).
-The configuration gives those positions in its own include,
-benches/section_served.spi, which today names 1 and 8 because one drawn
-section serves the whole cascade. A section at the same bias, itself driven
-through 10 kOhm from the 1.14 V common mode, drives the section under test,
-a third section loads it, and qhigh and qlow are held at vss and vdd through 1 kOhm each, as the q-mode input drives them. A
-second-order fit of vout over vin gives Q and fn.
+Each variant has its own configuration of kind analog,
+signoff/hohtap_section_s12.toml, _s34.toml and _s58.toml, which includes
+the locked section limits and runs DRC, LVS against the variant's schematic
+and its children's, extraction of wiring capacitance, and the section
+bench on the extracted netlist. The bench biases vtau with a PTAT current
+of 6.37 nA x T/300.15 K x 8^(-(k-1)/7) into one tau unit (W = 7.31 um,
+L = 10 um) under the section's native cascode, where k is the first
+cascade position that the variant serves (served = 1) or the last
+(served = 2), which the configuration gives in its own include
+(benches/section_served_s12.spi and the others). A section at the same
+bias, itself driven through 10 kOhm from the 1.14 V common mode, drives the
+section under test, a third section loads it, and qhigh and qlow are held
+at vss and vdd through 1 kOhm each. A second-order fit of vout over vin
+gives Q and fn. signoff finds the cell that a configuration simulates only
+among the deck's own instances, so the deck drives a chain of each
+variant on its own bias and writes the one that its configuration names.
 
-| corner | position | Q, extracted | Q, schematic | fn extracted (Hz) | fn schematic (Hz) |
+| variant | corner | first position | Q, extracted | last position | Q, extracted |
 |---|---|---|---|---|---|
-| tt | 1 | 2.753 | 2.731 | 3890 | 4085 |
-| tt | 8 | 2.604 | 2.595 | 507 | 532 |
-| ss_cold | 1 | 2.648 | 2.624 | 3471 | 3627 |
-| ss_cold | 8 | 2.543 | 2.531 | 453 | 473 |
-| ff_hot | 1 | 2.896 | 2.879 | 4387 | 4636 |
-| ff_hot | 8 | 2.671 | 2.656 | 570 | 603 |
+| s12 | tt | 1 | 2.755 | 2 | 2.708 |
+| s12 | ss_cold | 1 | 2.622 | 2 | 2.588 |
+| s12 | ff_hot | 1 | 2.944 | 2 | 2.878 |
+| s34 | tt | 3 | 2.706 | 4 | 2.687 |
+| s34 | ss_cold | 3 | 2.631 | 4 | 2.619 |
+| s34 | ff_hot | 3 | 2.807 | 4 | 2.780 |
+| s58 | tt | 5 | 2.556 | 8 | 2.524 |
+| s58 | ss_cold | 5 | 2.519 | 8 | 2.497 |
+| s58 | ff_hot | 5 | 2.607 | 8 | 2.564 |
 
-The extracted figures come from `signoff run signoff/hohtap_section.toml` in
-the CI run at 73da7f0, which ends in SIGNOFF PASS (DRC clean in KLayout's and
-Magic's rules, LVS matched), the schematic ones from
-`signoff sim signoff/hohtap_section.toml section --schematic`. Every value
-lies within the 2.38 to 3.22 of the section_q row; the lowest, 2.543 at
-ss_cold and position 8, is 0.16 above the floor. The layout raises Q by
-0.01 to 0.02 and lowers fn by about 5%, mostly through the capacitance that
-the extraction adds from each capacitor's top plate to vss.
+The figures come from the three variant configurations in the CI run at
+14868f9, each ending in SIGNOFF PASS (DRC clean in KLayout's and Magic's
+rules, LVS matched). Every value lies within the 2.38 to 3.22 of the
+section_q row; the lowest, 2.497 for s58 at ss_cold and position 8, is
+0.12 above the floor, and the highest, 2.944 for s12 at ff_hot, 0.28 under
+the ceiling. The bench's lone section reads a little lower than the same
+position in the cascade (2.755 against 2.814 for section 1 at tt). The
+bench drives it from a section at its own bias and loads it with another,
+where the cascade drives section 1 from vin; the difference was not
+traced further.
 
-The layout fault (tests/faults/q_stack_wrong_track.patch) drops the drain of
-xqa onto the tau1 track in the middle bias channel, and LVS catches it.
+The layout fault (tests/faults/q_stack_wrong_track.patch) drops the drain
+of xqa onto the tau1 track in the middle bias channel of every variant,
+and LVS catches it in s58's configuration.
