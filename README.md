@@ -173,7 +173,11 @@ ripple, 6.3 to 7.6 minutes each on the fully loaded machine, which start
 first, and the Q fits under the same ripple, 4.9 to 5.5 minutes (from the
 run folders' file times). A burst run took 25 s on average on the loaded
 machine (22 s alone on an idle one) and an ac run 8 s, and the slowest
-start-up (ff_hot, 100 us ramp) took 148 s. The margin to the 30 minutes is
+start-up (ff_hot, 100 us ramp) took 148 s. The CI run on a clean clone of
+the records' commit (61ab93b, no change to a circuit or bench) gave the
+same figures to the last digit in 21 minutes 43 seconds, with 1095 s in the
+rows, 156 s in the faults and its longest run 6.5 minutes, so the time
+varies by a quarter from run to run on this machine. The margin to the 30 minutes is
 small, and the burst runs, which hold a third of the sign-off's run time,
 still solve their operating point twice (once for the ac run that finds
 fn and once for the transient).
@@ -348,10 +352,11 @@ made on the first design of the section and were not rerun on the second.
   0.23, 0.35 and 0.47 pF, with four, six and eight tau1 units, so each
   variant's tau current follows its capacitance and fn follows the bias
   line alone. Each variant's Q devices set its own Q, which tapers from
-  2.81 in section 1 to 2.50 in section 8 at tt. The noise came to 398 uV
-  at tt, 347 uV at ss_cold and 473 uV at ff_hot with 276.7 nA at tt and
-  at most 290.2 nA over 40 samples (`signoff sim` noise_breakdown and idd,
-  extracted variants), so the row is met. The breakdown at ff_hot moved to
+  2.81 in section 1 to 2.50 in section 8 at tt. The noise came to 399 uV
+  at tt, 348 uV at ss_cold and 474 uV at ff_hot with 276.4 nA at tt and
+  at most 289.8 nA over 40 samples (CI run at 14868f9, extracted
+  variants), so the row is met, and the worst section-1 burst sample went
+  from 3.39 to 2.50 mVpp. The breakdown at ff_hot moved to
   14.4, 18.3, 13.8, 16.3, 12.9, 11.6, 7.9 and 4.2%, with A1 56%, A3 33%
   and A2 10% of it on the schematic. Section 1's Q hardly reaches tap 8:
   lowering it from 3.26 to 3.02 at ff_hot moved the noise from 473.6 to
