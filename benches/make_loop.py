@@ -8,19 +8,23 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from hohtap.spice import CASCADE, MeasureError, section_cells  # noqa: E402
+
 CELL = ROOT / "cells" / "hohtap_bias.spice"
 OUT = ROOT / "benches" / "loop_lineend.spi"
-CASCADE_CELL = ROOT / "cells" / "hohtap_cascade.spice"
 TAPS = 8
 CASCODE = "sky130_fd_pr__nfet_05v0_nvt w=0.6 l=12 ad=0.174 as=0.174 pd=1.78 ps=1.78"
 
 
 def section_loads():
     """Each position's load on its line end: the bias group's gate width and its count of cascode units."""
-    found = dict(re.findall(r"^xs(\d+)\s.*?\s(hohtap_section\w*)[ \t]*$", CASCADE_CELL.read_text(), flags=re.MULTILINE))
+    try:
+        cells = section_cells(ROOT / CASCADE)
+    except MeasureError as error:
+        raise SystemExit(f"make_loop: {error}") from None
     loads = []
-    for k in range(1, TAPS + 1):
-        cell = found[str(k)]
+    for cell in cells:
         text = (ROOT / "cells" / f"{cell}.spice").read_text()
         units = re.findall(r"^x\S+ \S+ vtau \S+ vss sky130_fd_pr__nfet_01v8_lvt w=(\S+) l=(\S+) ", text, flags=re.MULTILINE)
         natives = re.findall(r"^x\S+ \S+ vtau \S+ vss sky130_fd_pr__nfet_05v0_nvt ", text, flags=re.MULTILINE)

@@ -1,10 +1,9 @@
-import os
 import sys
 
 import numpy as np
 
 from .linear import SECTIONS, nominal_fn
-from .spice import MeasureError, print_figures, read_wrdata, require
+from .spice import MeasureError, post_input, print_figures, read_wrdata, require
 
 BAND = (0.1, 3.0)
 COVERAGE = (0.5, 1.5)
@@ -146,15 +145,8 @@ def measure(path):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m hohtap.fit [ac.data]", file=sys.stderr)
-        return 2
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "ac.data")
-    else:
-        print("fit: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
+    path = post_input("fit", argv, "ac.data")
+    if path is None:
         return 2
 
     return print_figures("fit", lambda: measure(path))

@@ -8,10 +8,10 @@ from scipy import optimize
 from .fit import fit_cascade
 from .linear import SECTIONS
 from .spice import (MeasureError, deck_includes, environment, number, print_figures, read_wrdata, require,
+                    section_cells,
                     run_analysis, run_control)
 
 OSDI = Path("build/models/hohtap_section.osdi")
-CASCADE = Path("cells/hohtap_cascade.spice")
 SWEEP = 0.3
 SWEEP_STEP = 0.005
 AC_SWEEP = "ac dec 100 50 20k"
@@ -67,16 +67,6 @@ def _key(vector):
 
 
 # block runs of the drawn section
-
-def section_cells(cascade=CASCADE):
-    """The drawn variant at each cascade position, read from the cascade's netlist."""
-    found = dict(re.findall(r"^xs(\d+)\s[^\n]*?\s(hohtap_section\w*)[ \t]*$", Path(cascade).read_text(),
-                            flags=re.MULTILINE))
-    cells = [found.get(str(k)) for k in sections()]
-    if None in cells:
-        raise MeasureError(f"{cascade}: no section instance xs{cells.index(None) + 1}")
-    return cells
-
 
 def open_section(netlist, cell):
     """The section's subcircuit from the netlist, renamed, with its inner node v1 as a last port."""

@@ -1,10 +1,9 @@
-import os
 import re
 import sys
 from collections import defaultdict
 
 from .linear import SECTIONS
-from .spice import MeasureError, print_figures
+from .spice import MeasureError, post_input, print_figures
 
 # ngspice prints each device's integrated output noise, and each of its sources, in volts rms
 LINE = re.compile(r"^onoise_total(?:\.(\S+))? = (\S+)$")
@@ -54,12 +53,8 @@ def shares(text):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = argv[0]
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = os.path.join(os.environ["SIGNOFF_DIR"], "breakdown.txt")
-    else:
-        print("noise_breakdown: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
+    path = post_input("noise_breakdown", argv, "breakdown.txt")
+    if path is None:
         return 2
 
     def compute():

@@ -1,11 +1,10 @@
-import os
 import sys
 
 import numpy as np
 
 from .fit import fit_section, search_band
 from .linear import SECTIONS
-from .spice import MeasureError, print_figures, read_wrdata, require
+from .spice import MeasureError, post_input, print_figures, read_wrdata, require
 
 
 def cascade_position(path, values):
@@ -31,17 +30,10 @@ def measure(path):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m hohtap.section [section.data]", file=sys.stderr)
+    path = post_input("section", argv, "section.data")
+    if path is None:
         return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if argv:
-        path = argv[0]
-    elif folder:
-        path = os.path.join(folder, "section.data")
-    else:
-        print("section: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
+
     return print_figures("section", lambda: measure(path))
 
 

@@ -7,6 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from .linear import SECTIONS
+
+CASCADE = Path("cells/hohtap_cascade.spice")
+
 
 class MeasureError(Exception):
     pass
@@ -215,7 +219,7 @@ def deck_includes(header, netlist, root=".", q35=False):
     files = [
         Path(header),
         Path(netlist),
-        Path("cells/hohtap_cascade.spice"),
+        CASCADE,
         Path("benches/fixture.sp"),
     ]
     lines = []
@@ -264,6 +268,29 @@ def ground_settings():
 
 def number(value):
     return f"{value:.9g}"
+
+
+def section_cells(cascade=CASCADE):
+    """The drawn variant at each cascade position, read from the cascade's netlist."""
+    found = dict(re.findall(r"^xs(\d+)\s[^\n]*?\s(hohtap_section\w*)[ \t]*$", Path(cascade).read_text(),
+                            flags=re.MULTILINE))
+    cells = [found.get(str(k)) for k in range(1, SECTIONS + 1)]
+    if None in cells:
+        raise MeasureError(f"{cascade}: no section instance xs{cells.index(None) + 1}")
+    return cells
+
+
+def post_input(program, argv, name):
+    """The file that a post script reads: its one argument, else NAME in $SIGNOFF_DIR; None once it has said why not."""
+    if len(argv) > 1:
+        print(f"usage: python3 -m hohtap.{program} [{name}]", file=sys.stderr)
+        return None
+    if argv:
+        return argv[0]
+    if os.environ.get("SIGNOFF_DIR"):
+        return os.path.join(os.environ["SIGNOFF_DIR"], name)
+    print(f"{program}: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
+    return None
 
 
 def print_figures(program, compute):

@@ -5,7 +5,7 @@ import pytest
 
 from hohtap import model
 from hohtap.linear import SECTIONS
-from hohtap.spice import MeasureError, read_wrdata, run_control
+from hohtap.spice import CASCADE, MeasureError, read_wrdata, run_control, section_cells
 
 ROOT = Path(__file__).parents[1]
 OSDI = ROOT / model.OSDI
@@ -132,11 +132,11 @@ def test_open_section_needs_a_v1_and_the_section(tmp_path):
 
 
 def test_section_cells_reads_each_position(tmp_path):
-    assert model.section_cells() == ["hohtap_section_s12"] * 2 + ["hohtap_section_s34"] * 2 + ["hohtap_section_s58"] * 4
+    assert section_cells() == ["hohtap_section_s12"] * 2 + ["hohtap_section_s34"] * 2 + ["hohtap_section_s58"] * 4
     cascade = tmp_path / "cascade.spice"
-    cascade.write_text(model.CASCADE.read_text().replace("xs7 ", "xseven "))
+    cascade.write_text(CASCADE.read_text().replace("xs7 ", "xseven "))
     with pytest.raises(MeasureError, match="xs7"):
-        model.section_cells(cascade)
+        section_cells(cascade)
 
 
 # the compiled model against its own equations
