@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all signoff check test sim loop-deck crossings records burst35-samples noise-breakdown layout layout-png model datasheet clean
+.PHONY: all signoff check test sim views crossings records burst35-samples noise-breakdown layout layout-png model datasheet clean
 
 all: signoff
 
@@ -14,11 +14,24 @@ signoff: layout model
 	signoff run signoff/hohtap.toml
 
 # the tests: the measurements' own tests, then sign-off of every configuration on the drawn section
-check: model test layout
-	@for config in $(CONFIGS); do \
+# the configurations run side by side, because the cascade's runs leave cores idle at their end while the
+# drawn blocks' checks are mostly single-threaded; each log is printed whole once all have finished
+check: model test layout views
+	@rm -rf build/check; mkdir -p build/check; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit $$?; \
-	done
+		cat build/check/$$name.log; \
+		code=$$(cat build/check/$$name.status 2>/dev/null || echo 1); \
+		if [ "$$code" != 0 ]; then echo "== $$config: signoff exited $$code"; status=1; fi; \
+	done; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -81,12 +94,11 @@ noise-breakdown: layout model
 	signoff sim $(RECORDS) noise_breakdown --corner ff_hot
 	signoff sim $(RECORDS) noise_breakdown --corner ff_hot --schematic
 
-# the loop bench's broken copies of the bias block, after any change to it
-loop-deck:
-	$(PYTHON) benches/make_loop.py
-
-# the drawn section in each variant, written to build/layout/hohtap_section_VARIANT.gds
+# the drawn section in each variant, written to build/layout/hohtap_section_VARIANT.gds, then the bias block
+# and the q-mode input, written to build/layout/hohtap_bias.gds and hohtap_qmode.gds, then the macro that
+# places them, build/layout/hohtap_cascade.gds
 SECTION_VARIANTS := s12 s34 s58
+BIAS_BLOCKS := hohtap_bias hohtap_qmode
 layout:
 	mkdir -p build/layout
 	@for variant in $(SECTION_VARIANTS); do \
@@ -96,6 +108,18 @@ layout:
 			-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/hohtap_section.tcl < /dev/null) || exit $$?; \
 		test -s build/layout/hohtap_section_$$variant.gds || exit 1; \
 	done
+	@for block in $(BIAS_BLOCKS); do \
+		rm -f build/layout/$$block.gds; \
+		echo "== $$block"; \
+		(cd build/layout && HOHTAP_BLOCK=$$block magic -dnull -noconsole \
+			-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/hohtap_bias.tcl < /dev/null) || exit $$?; \
+		test -s build/layout/$$block.gds || exit 1; \
+	done
+	rm -f build/layout/hohtap_cascade.gds
+	@echo "== hohtap_cascade"
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/hohtap_cascade.tcl < /dev/null
+	test -s build/layout/hohtap_cascade.gds
 
 # the section model, compiled for ngspice
 model: build/models/hohtap_section.osdi
@@ -104,9 +128,20 @@ build/models/hohtap_section.osdi: models/hohtap_section.va
 	mkdir -p build/models
 	openvaf $< -o $@
 
-# the picture in doc/, the drawn variants side by side
+# the macro's LEF abstract, written to build/views/hohtap_cascade.lef
+views: layout
+	mkdir -p build/views
+	rm -f build/layout/hohtap_cascade.lef build/views/hohtap_cascade.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/hohtap_cascade_lef.tcl < /dev/null
+	mv build/layout/hohtap_cascade.lef build/views/
+	test -s build/views/hohtap_cascade.lef
+
+# the pictures in doc/: the section variants side by side, the bias block beside the q-mode input, the macro
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py doc/section_variants.png $(SECTION_VARIANTS:%=build/layout/hohtap_section_%.gds)
+	$(PYTHON_EXE) layout/png.py doc/bias_blocks.png $(BIAS_BLOCKS:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/png.py doc/hohtap_cascade.png build/layout/hohtap_cascade.gds
 
 # the generated parts of doc/datasheet.rst, from the sign-off runs of every configuration in build/signoff
 datasheet:

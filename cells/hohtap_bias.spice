@@ -28,7 +28,7 @@ xsink4 vtau8 sink vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 * the sink drives the loaded line as a current source, so its loop needs a zero: xzero8 is a pseudo-resistor that tracks i_tau8 / u_t
 * the network returns to vdd and not to vss, because ibias held to vss would put all of the supply's
 * ripple on xinvert8's vsg above a few hundred hertz
-xcomp8 ibias comp8 sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf, dominant pole
+xcomp8 comp8 ibias sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pf, dominant pole, with its bottom plate on ibias because the plate's parasitic on comp8 would shunt xzero8
 xzero8 comp8 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=5.7 l=16 ad=1.65 as=1.65 pd=11.98 ps=11.98 $ 1.4 mirror units at vds = 0, about 17 mohm, zero near 3 khz
 
 * copy of line end 8
@@ -79,17 +79,6 @@ xline4 vtau4 vtau5 vss sky130_fd_pr__res_high_po w=0.35 l=1840 $ as xline1
 xline5 vtau5 vtau6 vss sky130_fd_pr__res_high_po w=0.35 l=1840 $ as xline1
 xline6 vtau6 vtau7 vss sky130_fd_pr__res_high_po w=0.35 l=1840 $ as xline1
 xline7 vtau7 vtau8 vss sky130_fd_pr__res_high_po w=0.35 l=1840 $ as xline1
-
-* wire load estimate
-cwsense1 sense1 vss 10f $ wire load estimate
-cwdrain8 drain8 vss 2f $ wire load estimate
-cwsink sink vss 5f $ wire load estimate
-cwcopy copy vss 2f $ wire load estimate
-cwend1 end1 vss 2f $ wire load estimate
-cwmirror mirror vss 20f $ wire load estimate, gates of twenty devices
-cwmirror_x mirror_x vss 2f $ wire load estimate
-cwmirror_y mirror_y vss 10f $ wire load estimate
-cwcomp1 comp1 vss 5f $ wire load estimate
-cwcomp8 comp8 vss 5f $ wire load estimate
-cwkick kick vss 5f $ wire load estimate
+xline_dummy1 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=1840 $ dummy at the vtau1 end, so the end segments see a neighbour
+xline_dummy2 vss vss vss sky130_fd_pr__res_high_po w=0.35 l=1840 $ as xline_dummy1, at the vtau8 end
 .ends hohtap_bias

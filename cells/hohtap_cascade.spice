@@ -20,8 +20,4 @@ xs5 vtap4 vtap5 iout5 vtau5 qhigh qlow vdd vss hohtap_section_s58
 xs6 vtap5 vtap6 iout6 vtau6 qhigh qlow vdd vss hohtap_section_s58
 xs7 vtap6 vtap7 iout7 vtau7 qhigh qlow vdd vss hohtap_section_s58
 xs8 vtap7 vtap8 iout8 vtau8 qhigh qlow vdd vss hohtap_section_s58
-
-* wire load estimate: both q-mode lines run the length of the cascade in metal
-cwqhigh qhigh vss 50f
-cwqlow qlow vss 50f
 .ends hohtap_cascade

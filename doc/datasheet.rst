@@ -138,14 +138,17 @@ corner. Status is signoff's verdict on the row. A stretch row is printed and
 gates nothing.
 
 The source column gives what was simulated. The cascade benches simulate every
-section as its Magic extraction (wiring capacitance only) and the bias block
-as its schematic with junction areas and estimated wire loads. signoff's own
-table labels these figures schematic, because the bias block has no layout.
-The range and loop benches simulate the OTAs and the bias block from their
-schematics alone. The model bench's fn rows come from the cascade of eight
+section, the bias block and the q-mode input as their Magic extractions
+(wiring capacitance only), without the wires between them, which only the
+macro's own row (macro_function) simulates. The range bench simulates the
+OTAs from their schematics alone. The loop bench simulates the wide OTA from
+its schematic and the bias block from its extraction, with each line-end
+loop opened at the devices that sense that line end, found by their nets.
+The model bench's fn rows come from the cascade of eight
 Verilog-A section models, whose parameters come from block runs of the drawn
 section, and its agreement row compares that model with the transistor
-cascade. The section_q row is the extracted section alone.
+cascade. The section_q row is the extracted section alone, bias_tilt the
+extracted bias block alone, and macro_function the extracted macro.
 
 .. include:: datasheet_table.rst
 

@@ -387,3 +387,85 @@ burst_headroom open, and each variant's configuration in SIGNOFF PASS, in
        (within 1.1% of a 256th), KLU in every transient, a fit that no
        longer imports scipy.signal, and the rippled ground rows first.
      - the CI run's wall time and its longest run, in the README
+
+Review of the drawn cascade
+---------------------------
+
+With the bias block, the q-mode input and the macro drawn, the change was
+reviewed by reading its scripts, configurations, benches and the runs of
+each new configuration, with short runs on scratch copies. The findings
+below are answered as listed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 10 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Once the bias block was drawn, the stability row still judged its
+       schematic, because the loop bench opened the loops in copies made
+       from cells/hohtap_bias.spice. Copies of the extraction gave line
+       end 8 62.7 degrees at ff_hot against 68.0 on the schematic, 2.7
+       degrees over the limit.
+     - costs trust
+     - The loop bench is a command bench that opens each line-end loop in
+       the netlist that its configuration simulates, finding the sensing
+       devices by their nets and refusing a count that differs from the
+       schematic's. xcomp8 is turned round, its bottom plate on ibias.
+     - row stability at every corner on the extraction; the loop bench of
+       the crossings; ``tests/test_loop.py`` on the schematic and on an
+       extracted case, and a device missing
+   * - 31
+     - The planted fault that drops two of line end 8's units patched the
+       schematic alone, which the cascade's configuration no longer
+       simulates once the block is listed with its layout, so it would
+       have gone uncaught.
+     - blocks landing
+     - The patch draws the slip in the layout too, and its fault entry
+       rebuilds the layout.
+     - the faults check of the cascade's configuration (row
+       model_fn_first)
+   * - 32
+     - The cascade's configuration simulates every block's extraction but
+       none of the wires between blocks, and the estimated loads on qhigh
+       and qlow had to leave the cascade's schematic, which LVS now
+       compares with the macro.
+     - costs trust
+     - The macro's configuration runs the func tone on the whole extracted
+       macro at every corner. Its selectivity, 33.1, 39.4 and 26.3 dB at
+       tt, ss_cold and ff_hot, is within 0.1 dB of the cascade's on its
+       extracted blocks.
+     - row macro_function
+   * - 33
+     - The blocks fill half of the macro (126063 of 252483 um2): the band
+       under sections 4 to 8 is empty, because the bias block, 77 um tall,
+       sets the band's height under the whole row.
+     - costs area
+     - Not changed. A second row of sections would put a long wire on a
+       tap between the rows, and the bias block standing in the row would
+       lengthen an already 1.17 mm macro. The area and its share are
+       stated.
+     - the README's Macro table
+   * - 34
+     - The bias block's script copied the section's painting and
+       placement procedures, and the macro's script some of them.
+     - costs upkeep
+     - The shared procedures moved into layout/draw.tcl, which the three
+       scripts source. Every block's GDS is the same in geometry and
+       labels before and after (XOR on the flattened top cells).
+     - ``duplicates``; ``make layout`` and each drawn configuration's DRC
+       and LVS
+   * - 35
+     - Two more configurations would have pushed CI past 30 minutes on 8
+       cores if run after the cascade's, whose last runs leave cores idle.
+     - blocks landing
+     - ``make check`` runs every configuration side by side and prints
+       each one's output whole once all have finished. Merging each
+       burst's ac and transient into one ngspice run was tried and gave
+       no time back (Design failures, "One ngspice run for the burst's ac
+       and transient gave nothing back").
+     - the CI run's wall time in the README

@@ -889,3 +889,166 @@ Fix
    The first variant's wide amplifiers (hohtap_ota_wide_s12) take source
    diodes of W12 in place of W20, which gave 1.00 mV of shift, 0.43 mVpp at
    ss_cold and 14 of 40 samples, with the Q devices narrowed to hold Q.
+
+The macro came out at twice its size
+------------------------------------
+
+Symptom
+   The first macro measured 2340 x 397 um where the sum of its blocks and
+   gaps gave 1170 x 198 um, with every wire twice as long and far from the
+   blocks' ports.
+
+Cause
+   Magic read box values in lambda (10 nm) in the macro's script, which
+   runs no device generator. The blocks' scripts work in internal units of
+   5 nm only because the generators leave Magic in them.
+
+Fix
+   The macro's script sets its units and snap to internal before it draws.
+
+The macro's stubs sat off the sections' tracks
+----------------------------------------------
+
+Symptom
+   Magic's full rules gave two poly.5 markers inside section 5 of the
+   macro, which the same variant drawn alone at the same offset did not
+   show, and every metal1 stub met its track 0.135 um low.
+
+Cause
+   getcell puts a cell's bounding box, as Magic sees it, at the box. The
+   script took the bounding box from the .mag file's shapes, whose lowest
+   shape (the p-well at y = 0.135 um) is not where Magic's box starts.
+
+Fix
+   The script asks Magic for each block's bounding box after loading it and
+   places and reads ports by that box. Both the markers and the offset went.
+
+Metal2 notches at the macro's via arrays
+----------------------------------------
+
+Symptom
+   KLayout's m2.2 and Magic's met2.2 flagged 24 and 96 spacings under
+   0.14 um where the straps and the blocks' supply drops meet the rings.
+
+Cause
+   Each array of four via2 cuts carried its own metal2 and metal3 pads, and
+   the 0.32 um wire between them left gaps of 0.05 um.
+
+Fix
+   A solid 1.2 um square of metal2 and of metal3 under every array.
+
+The bias block's script lost Magic's port command
+-------------------------------------------------
+
+Symptom
+   The first bias block stopped with "wrong # args: should be port net x y
+   edge" at its first label.
+
+Cause
+   A procedure of the script named port replaced Magic's own command, which
+   `port make` then called.
+
+Fix
+   The procedure is named edge_port.
+
+Metal1 notches at the bias block's self-cascodes
+------------------------------------------------
+
+Symptom
+   KLayout gave 36 m1.2 and Magic 254 met1.2 markers along the self-cascode
+   row of the bias block.
+
+Cause
+   The 0.23 um metal1 jogs that take the self-cascodes' drops outwards ran
+   beside 0.32 um via pads and left 0.025 um notches against the strips.
+
+Fix
+   Each jog is drawn as tall as the pad.
+
+The bias block's capacitors too close
+-------------------------------------
+
+Symptom
+   256 capm.11 markers between the bias block's neighbouring MIM
+   capacitors.
+
+Cause
+   A 1.0 um gap between plates is under the 1.34 um that a capacitor's
+   plate needs to metal3 of another capacitor.
+
+Fix
+   A 1.5 um gap between the plates.
+
+Line end 8 lost phase margin once drawn
+---------------------------------------
+
+Symptom
+   Broken copies of the extracted bias block, run as scratch loop decks,
+   gave line end 8 61.5 degrees at ff_hot against 68.0 degrees on the
+   schematic copy.
+
+Cause
+   xcomp8's bottom-plate parasitic on comp8 shunts xzero8, and the wiring
+   on ibias, the dominant node, adds a pole with xzero8's resistance.
+
+Fix
+   xcomp8 is turned round, its bottom plate on ibias, which gave back about
+   1 degree: 66.4, 68.7 and 62.7 degrees at tt, ss_cold and ff_hot on the
+   extraction. The loop bench, which had opened the loops in copies of the
+   schematic, now opens them in the netlist that its configuration
+   simulates, the extraction once the block is drawn, so the stability row
+   judges the drawn block (the same 66.4, 68.7 and 62.7 degrees).
+
+A bias-block fault went through once the block was drawn
+--------------------------------------------------------
+
+Symptom
+   tests/faults/line_end_units_dropped.patch removed two of line end 8's
+   units from the bias block's schematic, which the cascade's configuration
+   no longer simulates once the block is listed with its layout, so the
+   fault would have left model_fn_first met.
+
+Cause
+   A configuration of kind models simulates a drawn block's extraction and
+   runs no LVS, so a slip in the schematic alone changes nothing it runs.
+
+Fix
+   The patch draws the same slip in the layout (the two units left in place
+   with every terminal on vss) and the cascade's configuration rebuilds the
+   layout for it. On a copy with the patch, LVS of the bias block against
+   the patched schematic matched, and the model bench at tt gave
+   fn1 = 5725 Hz and fn8 = 742 Hz, outside their windows.
+
+The xschem symbol wrote an empty subcircuit
+-------------------------------------------
+
+Symptom
+   The testbench's netlist held an empty .subckt hohtap_cascade, which
+   would hide the real one.
+
+Cause
+   A symbol of type subcircuit makes xschem netlist the schematic of the
+   same name, and the macro has none.
+
+Fix
+   The symbol is of type primitive with the subcircuit call as its format,
+   and the views' test refuses a netlist that defines hohtap_cascade.
+
+One ngspice run for the burst's ac and transient gave nothing back
+------------------------------------------------------------------
+
+Symptom
+   A burst run spends about 4 s loading the cascade twice, once for the ac
+   run that finds fn and once for the transient, about 700 s of core time
+   in a sign-off. One run with the burst frequency as a parameter, changed
+   by alterparam and reset after the ac analysis, took 17.3 s against
+   16.5 s for the two runs apart (section 1, tt).
+
+Cause
+   reset instantiates the circuit again, which is where the load's time
+   goes (the kit's model files alone load in 0.3 s).
+
+Fix
+   None in the bench. The configurations run side by side in `make check`
+   instead, so the drawn blocks' checks fill the cores that the cascade's
+   last runs leave idle.

@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] draw.tcl]
+
 # device sizes common to every variant (w l in um, total w as in the schematic, then fingers)
 array set size {
     pair        {20 2 2}
@@ -109,7 +111,6 @@ set kind(tap)         sky130_fd_pr__pfet_01v8_lvt
 set kind(cap)         sky130_fd_pr__cap_mim_m3_1
 
 # rules used by the wiring
-set grid 0.005
 set pitch 0.6
 set margin 0.6
 set group_gap 2.0
@@ -117,250 +118,6 @@ set cap_gap 4.5
 
 # the n tip implants of neighbouring natives must be 0.7 um apart
 set native_gap 0.1
-
-proc internal {value} {
-    return [expr {int(round($value / $::grid))}]
-}
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box values [internal [expr {min($x1, $x2)}]] [internal [expr {min($y1, $y2)}]] \
-        [internal [expr {max($x1, $x2)}]] [internal [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc paint_via {type x y} {
-    set half [dict get {viali 0.085 via1 0.16 via2 0.19 via3 0.2} $type]
-    paint_box $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    if {$type eq "viali"} {
-        paint_box metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    }
-}
-
-proc hwire {layer x1 x2 y {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.32}} {
-    set half [expr {$width / 2.0}]
-    paint_box $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# rectangles of one layer in a saved cell, in um
-proc rects {cell layer} {
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set current ""
-    set found {}
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>} $line -> current]} continue
-        if {$current eq $layer && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
-            lappend found [list [expr {$x1 * $::grid}] [expr {$y1 * $::grid}] [expr {$x2 * $::grid}] [expr {$y2 * $::grid}]]
-        }
-    }
-    return $found
-}
-
-proc bounds {boxes} {
-    lassign [lindex $boxes 0] x1 y1 x2 y2
-    foreach item $boxes {
-        lassign $item left bottom right top
-        set x1 [expr {min($x1, $left)}]
-        set y1 [expr {min($y1, $bottom)}]
-        set x2 [expr {max($x2, $right)}]
-        set y2 [expr {max($y2, $top)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# one cell per device size, drawn by the kit's generator
-proc device {role} {
-    global size kind frame terminal
-    set cell ${::top}_$role
-    lassign $size($role) w l fingers
-    if {$fingers eq ""} {set fingers 1}
-    load $cell -silent
-    set generator $kind($role)
-    set parameters [dict merge [sky130::${generator}_defaults] [list w [expr {$w / $fingers}] l $l nf $fingers]]
-    sky130::${generator}_draw $parameters
-    save $cell
-    set frame($role) [lmap value [property FIXED_BBOX] {expr {$value * $::grid}}]
-    if {$role eq "cap"} {
-        set terminal(cap,plate) [bounds [rects $cell mimcapcontact]]
-        set terminal(cap,capm) [bounds [rects $cell mimcap]]
-        set terminal(cap,strip) [bounds [rects $cell via3]]
-        return
-    }
-
-    # contact rows: source and drain strips (L, M for a middle one, R), and gate pieces at both ends
-    set strips {}
-    set upper {}
-    set lower {}
-    foreach r [lsort -real -index 0 [rects $cell viali]] {
-        lassign $r x1 y1 x2 y2
-        set xc [expr {($x1 + $x2) / 2.0}]
-        set yc [expr {($y1 + $y2) / 2.0}]
-        if {$y2 - $y1 > $x2 - $x1} {
-            lappend strips [list $xc $y1 $y2]
-        } elseif {$yc > 0} {
-            lappend upper [list $yc $x1 $x2]
-        } else {
-            lappend lower [list $yc $x1 $x2]
-        }
-    }
-    set terminal($role,L) [lindex $strips 0]
-    set terminal($role,R) [lindex $strips end]
-    if {[llength $strips] == 3} {
-        set terminal($role,M) [lindex $strips 1]
-    }
-    set terminal($role,T) [lindex $upper 0]
-    set terminal($role,B) [lindex $lower 0]
-    set terminal($role,Tlast) [lindex $upper end]
-    set terminal($role,Blast) [lindex $lower end]
-}
-
-# instances, each placed by the lower left corner of its frame (the guard ring's centre line)
-proc place {name role x y {row -1}} {
-    global frame origin roleof rowof
-    lassign $frame($role) fx1 fy1 fx2 fy2
-    box values [internal $x] [internal $y] [internal $x] [internal $y]
-    getcell ${::top}_$role
-    set origin($name) [list [expr {$x - $fx1}] [expr {$y - $fy1}]]
-    set roleof($name) $role
-    set rowof($name) $row
-}
-
-proc frame_width {role} {
-    lassign $::frame($role) x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
-}
-
-proc frame_height {role} {
-    lassign $::frame($role) x1 y1 x2 y2
-    return [expr {$y2 - $y1}]
-}
-
-# a row of abutted devices, where a number is a gap; guard rings of neighbours overlap
-proc row_width {items} {
-    set width 0
-    foreach item $items {
-        if {[string is double $item]} {
-            set width [expr {$width + $item}]
-        } else {
-            set width [expr {$width + [frame_width [lindex $item 1]]}]
-        }
-    }
-    return $width
-}
-
-proc place_row {row x y align items} {
-    set height [row_height $items]
-    foreach item $items {
-        if {[string is double $item]} {
-            set x [expr {$x + $item}]
-            continue
-        }
-        lassign $item name role
-        set offset [dict get [list bottom 0 top [expr {$height - [frame_height $role]}] \
-            centre [expr {($height - [frame_height $role]) / 2.0}]] $align]
-        place $name $role $x [expr {$y + $offset}] $row
-        set x [expr {$x + [frame_width $role]}]
-    }
-}
-
-proc row_height {items} {
-    set height 0
-    foreach item $items {
-        if {![string is double $item]} {
-            set height [expr {max($height, [frame_height [lindex $item 1]])}]
-        }
-    }
-    return $height
-}
-
-# terminal positions in the layout: strips as {x y1 y2}, gate rows as {y x1 x2}
-proc strip {name side} {
-    lassign $::origin($name) ox oy
-    lassign $::terminal($::roleof($name),$side) x y1 y2
-    return [list [expr {$ox + $x}] [expr {$oy + $y1}] [expr {$oy + $y2}]]
-}
-
-proc gate {name side} {
-    lassign $::origin($name) ox oy
-    lassign $::terminal($::roleof($name),$side) y x1 x2
-    return [list [expr {$oy + $y}] [expr {$ox + $x1}] [expr {$ox + $x2}]]
-}
-
-# the point where a terminal is reached from one end of the device
-proc contact {name side end} {
-    if {$side eq "G"} {
-        lassign [gate $name [expr {$end eq "top" ? "T" : "B"}]] y x1 x2
-        return [list [expr {($x1 + $x2) / 2.0}] $y]
-    }
-    lassign [strip $name $side] x y1 y2
-    return [list $x [expr {$end eq "top" ? $y2 - 0.16 : $y1 + 0.16}]]
-}
-
-# a drop: via1 on the terminal, metal2 to the net's track in the channel above or below
-# a jog moves the via sideways in metal1, where a short gate leaves no room beside the gate's own via
-proc drop {name side end net {jog 0}} {
-    global rowof
-    set channel [expr {$end eq "top" ? $rowof($name) + 1 : $rowof($name)}]
-    lassign [contact $name $side $end] x y
-    if {$jog != 0} {
-        hwire metal1 $x [expr {$x + $jog}] $y 0.23
-        set x [expr {$x + $jog}]
-    }
-    drop_at $x $y $channel $net
-}
-
-proc drop_at {x y channel net {start via1}} {
-    global track reach
-    set ty $track($channel,$net)
-    if {$start eq "via1"} {
-        paint_via via1 $x $y
-    }
-    vwire metal2 $x $y $ty
-    paint_via via1 $x $ty
-    lappend reach($channel,$net) $x
-    lappend ::runs [list $x [expr {min($y, $ty)}] [expr {max($y, $ty)}] $net]
-}
-
-# a metal2 riser joining one net's tracks in several channels
-proc riser {x net keys {above 0}} {
-    global track reach
-    set ys {}
-    foreach channel $keys {
-        set y $track($channel,$net)
-        paint_via via1 $x $y
-        lappend reach($channel,$net) $x
-        lappend ys $y
-    }
-    set ys [lsort -real $ys]
-    set y1 [lindex $ys 0]
-    set y2 [expr {[lindex $ys end] + $above}]
-    vwire metal2 $x $y1 $y2
-    lappend ::runs [list $x $y1 $y2 $net]
-}
-
-# metal1 across the shared guard ring between two neighbouring strips
-proc jumper {first first_side second second_side} {
-    lassign [strip $first $first_side] x1 a1 b1
-    lassign [strip $second $second_side] x2 a2 b2
-    set y [expr {(max($a1, $a2) + min($b1, $b2)) / 2.0}]
-    hwire metal1 $x1 $x2 $y
-}
-
-# metal1 joining a gate row to one strip at that end, for a diode
-proc diode {name side end} {
-    lassign [gate $name [expr {$end eq "top" ? "T" : "B"}]] gy gx1 gx2
-    lassign [strip $name $side] sx sy1 sy2
-    set gx [dict get [list L [expr {$gx1 + 0.1}] M [expr {$sx + 0.115}] R [expr {$gx2 - 0.1}]] $side]
-    set sy [expr {$end eq "top" ? $sy2 - 0.3 : $sy1 + 0.3}]
-    paint_box metal1 [expr {$sx - 0.115}] $sy $gx [expr {$gy + ($end eq "top" ? 0.115 : -0.115)}]
-    paint_box metal1 [expr {$sx - 0.115}] $sy [expr {$sx + 0.115}] $gy
-}
 
 # two fingers: the gate pieces joined at each end, the outer strips joined in metal2
 proc fingers {name} {
@@ -377,30 +134,11 @@ proc fingers {name} {
     hwire metal2 $xl $xr $y
 }
 
-# channel tracks, numbered from the row below; nets listed together share one track's height
-proc channel {index base nets} {
-    global track
-    set y [expr {$base + $::margin}]
-    foreach entry $nets {
-        foreach net $entry {
-            set track($index,$net) $y
-        }
-        set y [expr {$y + $::pitch}]
-    }
-    return [expr {$y - $::pitch + $::margin}]
-}
-
 proc channel_height {nets} {
     return [expr {2 * $::margin + $::pitch * ([llength $nets] - 1)}]
 }
 
-# devices, drawn afresh because load would read a stale cell from disk
-foreach file [glob -nocomplain ${top}*.mag scratch.mag] {
-    file delete $file
-}
-foreach role [array names size] {
-    device $role
-}
+draw_devices [array names size]
 
 # placement
 load scratch -silent
@@ -436,17 +174,9 @@ set amplifier_row [list \
     $group_gap {dp2 diode} {mp2 pair} {mn2 pair} {dn2 diode}]
 
 # cascode units in two abutted rows, the upper one set in by half a unit
-proc natives {roles} {
-    set items {}
-    foreach role $roles {
-        if {[llength $items]} {lappend items $::native_gap}
-        lappend items [list [unit_name $role] cascode]
-    }
-    return $items
-}
 lassign [dict get $variants $variant cascode] lower upper
-set cascode_lower [natives $lower]
-set cascode_upper [natives $upper]
+set cascode_lower [natives [lmap role $lower {unit_name $role}]]
+set cascode_upper [natives [lmap role $upper {unit_name $role}]]
 set mirror_row [list \
     {mdc1 selfcascode} {md1 mirror} {mo1 mirror} {moc1 selfcascode} $group_gap \
     {mdc2 selfcascode} {md2 mirror} {mo2 mirror} {moc2 selfcascode} {tap tap}]
@@ -514,14 +244,7 @@ foreach {row end} {0 top 1 top 2 bottom} {
     foreach item [lindex $bias_rows $row] {
         lassign $item name role
         if {$role in {dummy spare}} {
-            lassign [strip $name L] xl yl1 yl2
-            lassign [strip $name R] xr
-            lassign [gate $name [expr {$end eq "top" ? "T" : "B"}]] gy
-            if {$end eq "top"} {
-                paint_box metal1 [expr {$xl - 0.115}] [expr {$yl2 - 0.3}] [expr {$xr + 0.115}] [expr {$gy + 0.115}]
-            } else {
-                paint_box metal1 [expr {$xl - 0.115}] [expr {$gy - 0.115}] [expr {$xr + 0.115}] [expr {$yl1 + 0.3}]
-            }
+            tie $name $end
             drop $name G $end vss
             continue
         }
@@ -541,7 +264,7 @@ foreach {name side end net jog} {
     switcha L top sourcea -0.45  switcha G top qlow 0   switcha R top vss 0.45
     switchb L top sourceb -0.45  switchb G top qhigh 0  switchb R top vss 0.45
 } {
-    drop $name $side $end $net $jog
+    drop $name $side $end $net $jog 0.23
 }
 
 # amplifier row, pairs and diodes in two fingers with the outer strips on the source diode's net
@@ -643,18 +366,13 @@ foreach x [list $plate_edge $plate_right] {
 
 # the bias rows' guard rings reach the vss riser at their left dummies
 foreach name {dummy_0l dummy_1l dummy_2l} {
-    lassign $origin($name) ox oy
-    set x [expr {$ox + [lindex $frame(dummy) 0]}]
-    set y [expr {$oy + [lindex $frame(dummy) 1]}]
-    hwire metal1 $plate_edge $x $y
-    paint_via via1 $plate_edge $y
-    paint_via viali $x $y
+    ring $name $plate_edge vss
 }
 
 # capacitor top plates through a via stack in the gap
 foreach {name net flip} {c1 v1 -1 c2 vout 1} {
     lassign $origin($name) ox oy
-    lassign $terminal(cap,plate) px1 py1 px2 py2
+    lassign $terminal(cap,contact) px1 py1 px2 py2
     set edge [expr {$ox + $flip * $px1}]
     set x [expr {$centre + $flip * 0.7}]
     set ty $track(6,$net)
@@ -665,54 +383,9 @@ foreach {name net flip} {c1 v1 -1 c2 vout 1} {
     drop_at $x [expr {$ty + 0.6}] 6 $net via2
 }
 
-# tracks and rails, the ports' tracks run to the edge
-set edges {5,vin left 5,vtau left 2,qhigh right 2,qlow right 6,vout right 7,iout right 0,vss both 7,vdd both}
-foreach key [array names reach] {
-    lassign [split $key ,] channel net
-    set xs [lsort -real $reach($key)]
-    set x1 [lindex $xs 0]
-    set x2 [lindex $xs end]
-    set side [expr {[dict exists $edges $key] ? [dict get $edges $key] : "none"}]
-    if {$side in {left both}} {set x1 0.2}
-    if {$side in {right both}} {set x2 [expr {$width - 0.2}]}
-    hwire metal1 $x1 $x2 $track($channel,$net)
-    set extent($key) [list $x1 $x2]
-
-    # drops of one net that meet a track from above and below too close for metal2 spacing are merged
-    foreach left [lrange $xs 0 end-1] right [lrange $xs 1 end] {
-        if {$right - $left > 0 && $right - $left < 0.46} {
-            hwire metal2 $left $right $track($channel,$net)
-        }
-    }
-    if {$side ne "none"} {
-        set port($net) [list [expr {$side eq "right" ? $x2 : $x1}] $track($channel,$net)]
-    }
-}
-
-# nets that share a track's height must stay apart along it
-foreach first [array names extent] {
-    foreach second [array names extent] {
-        lassign [split $first ,] channel1 net1
-        lassign [split $second ,] channel2 net2
-        if {$channel1 != $channel2 || $net1 >= $net2 || $track($channel1,$net1) != $track($channel2,$net2)} continue
-        lassign $extent($first) a1 b1
-        lassign $extent($second) a2 b2
-        if {$a1 < $b2 + 1.0 && $a2 < $b1 + 1.0} {
-            error "tracks of $net1 and $net2 in channel $channel1 overlap"
-        }
-    }
-}
-
-# metal2 runs of two nets closer than the metal2 spacing, reported for the designer
-foreach first $runs {
-    foreach second $runs {
-        lassign $first x1 a1 b1 net1
-        lassign $second x2 a2 b2 net2
-        if {$net1 ne $net2 && $x1 <= $x2 && abs($x1 - $x2) < 0.46 && $a1 < $b2 + 0.46 && $a2 < $b1 + 0.46} {
-            puts "$::top: metal2 of $net1 and $net2 meet near x = $x1, y = $a1 to $b1"
-        }
-    }
-}
+# tracks and rails, the ports' tracks run to the edge; metal2 that comes too close is printed for the designer
+finish_tracks {5,vin left 5,vtau left 2,qhigh right 2,qlow right 6,vout right 7,iout right 0,vss both 7,vdd both}
+clashes
 
 # guard rings to the rails
 foreach name {mdc1 md1 mo1 moc1 mdc2 md2 mo2 moc2} {

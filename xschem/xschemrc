@@ -1,0 +1,8 @@
+# symbol search path: xschem's own devices, the kit's symbols, this folder
+set XSCHEM_LIBRARY_PATH {}
+append XSCHEM_LIBRARY_PATH ${XSCHEM_SHAREDIR}/xschem_library
+append XSCHEM_LIBRARY_PATH :${XSCHEM_SHAREDIR}/xschem_library/devices
+append XSCHEM_LIBRARY_PATH :$env(PDK_ROOT)/sky130A/libs.tech/xschem
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
+
+set netlist_type spice

@@ -59,18 +59,22 @@ barely shifts it.
 
 ## Commands
 
-The main job, every sign-off check of the cascade on the drawn section variants:
+The main job, every sign-off check of the cascade on its drawn blocks:
 
     make signoff
 
-The tests, which run the measurements' own tests (pytest), draw the section
-variants and then run `signoff run` on every configuration in signoff/:
+The tests, which run the measurements' and views' own tests (pytest), draw
+every block and the macro, write the macro's LEF abstract, and then run
+`signoff run` on every configuration in signoff/, side by side, printing
+each one's output once all have finished:
 
     make check
 
 `.ci/run` installs what these need and calls `make check`. One bench at one
 corner while designing: `make sim BENCH=ac CORNER=tt`. `make layout` draws
-the three section variants into build/layout/, `make model` compiles the section model into
+the three section variants, the bias block, the q-mode input and the macro
+into build/layout/, `make views` writes the macro's LEF abstract into
+build/views/, `make layout-png` the pictures in doc/, `make model` compiles the section model into
 build/models/, and `make crossings` runs each block's shortest bench at the
 crossings of the ranges (outside CI). `make records` runs the long records
 with the section model into doc/records.rst (outside CI, about ten minutes).
@@ -81,7 +85,7 @@ curves of the datasheet, doc/datasheet.rst, from the last sign-off run in
 build/signoff/.
 
 The project needs `signoff`, the sign-off command installed on its machines,
-together with ngspice, Magic, netgen and OpenVAF, the sky130A kit under
+together with ngspice, Magic, netgen, KLayout and OpenVAF, xschem, Icarus Verilog and Yosys for the views' test, the sky130A kit under
 `$PDK_ROOT`, and Python 3 with numpy, scipy and matplotlib. signoff judges every locked row of the specification at the
 typical, slow and fast corners, with 40 fixed-seed mismatch samples where
 matching matters. The last line of its output is the verdict, and only
@@ -208,7 +212,7 @@ with the host's reference applied, after supply ramps of 100 us and 10 ms.
 | hohtap_ota_wide | inp inn out mir drainp drainn tail vdd vss | nfet_01v8_lvt pair, one diode per side, native drain equalisers, pfet_01v8_lvt mirror (W10/L16) self-cascoded by W20/L2 devices, start-up clamp |
 | hohtap_ota_narrow | inp inn drainp drainn tail vss | nfet_01v8_lvt pair on a wide OTA's equalised drains |
 | hohtap_tap | mir iout vdd | scaled unidirectional current copy |
-| hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end replicas under the section's native cascode, self-cascoded 1:8 mirror, line-end drivers, start-up from vdd, tilt line of seven res_high_po segments |
+| hohtap_bias | ibias vtau1 ... vtau8 vdd vss | line-end replicas under the section's native cascode, self-cascoded 1:8 mirror, line-end drivers, start-up from vdd, tilt line of seven res_high_po segments with a dummy segment at each end |
 | hohtap_qmode | qmode vtau qhigh qlow vdd vss | Schmitt stage starved from vtau (a pull-down leg of two gate-source drops, a pull-up leg of four long pfets, a keeper from qhigh for the hysteresis), starved drivers of qhigh and qlow, pull-down on the pin |
 | hohtap_section_s12 | vin vout iout vtau qhigh qlow vdd vss | section for positions 1 and 2: A1 and A3 on one pair of drains, A2, the bias group (four tau1 units, one tau2 device, one common Q unit, xqa for Q 2.8 and xqb for Q 3.5, all L = 20 um) under seven native cascode units, the q-mode switches on qlow and qhigh, two 4.00 pF cap_mim_m3_1, tap copy |
 | hohtap_section_s34 | vin vout iout vtau qhigh qlow vdd vss | section for positions 3 and 4: as s12 with six tau1 units, two tau2 units and two common Q units at L = 10 um under eleven cascode units, and two 6.82 pF MIMs |
@@ -540,7 +544,9 @@ _s58.gds, running Magic once for each with HOHTAP_VARIANT naming it. The
 sizes common to every variant (amplifiers, mirrors, tap copy, switches,
 cascode unit, dummies) stand in one table at the top of the script, and
 each variant has its own table of bias units, source diodes and
-capacitors, with its bias rows and cascode rows.
+capacitors, with its bias rows and cascode rows. The section's, the bias
+block's and the macro's scripts share their painting and placement
+procedures, which layout/draw.tcl holds.
 
 | variant | positions | size (um) | area (um2) | MIMs (um) | bias units | cascode units |
 |---|---|---|---|---|---|---|
@@ -647,3 +653,139 @@ traced further.
 The layout fault (tests/faults/q_stack_wrong_track.patch) drops the drain
 of xqa onto the tau1 track in the middle bias channel of every variant,
 and LVS catches it in s58's configuration.
+
+### Bias block and q-mode input
+
+![drawn bias block and q-mode input](doc/bias_blocks.png)
+
+layout/hohtap_bias.tcl draws both cells in the section's manner, one at a
+time as HOHTAP_BLOCK names it: every size in one table at the top, each
+device from the kit's generator, rows of abutted devices with metal1 tracks
+in the channels between them, reached by metal2.
+
+| cell | size (um) | area (um2) | devices |
+|---|---|---|---|
+| hohtap_bias | 356.87 x 77.37 | 27611 | 58 |
+| hohtap_qmode | 103.98 x 27.62 | 2872 | 25 |
+
+The tilt line fills the left of the bias block as one generator array of
+288 res_high_po pieces (W = 0.35 um, L = 57.5 um) joined in a metal1
+meander. Each L = 1840 um segment of the schematic is 32 pieces in series,
+which LVS merges back, and the 32 pieces at each end form a dummy segment
+with every terminal on vss, so the first and last working pieces see the
+same neighbours as the rest. vtau1 to vtau8 leave the line where its
+segments meet and run straight up to the top edge.
+
+The devices stand in a column to the right of the line.
+
+| rows, bottom to top | devices |
+|---|---|
+| replicas, lower | dummy, xend8_1, xcopy, xend8_2, xend8_3, dummy |
+| cascodes | the natives of the replicas, in the replicas' columns |
+| replicas, upper | dummy, xend8_4, xend8_5, xend1, xend8_6, dummy, then xzero1 and xfollow1 |
+| sink | xsinkdiode, xsink1 to xsink4, xstart_reset |
+| mirror, three rows | xinvert8, xmirror1 to 3, xstart_sense; xmirror4, xmirror_ref, xmirror5 between dummies; xmirror6 to 8 between dummies |
+| self-cascodes | xmirror1c to 4c, xmirror_refc, xmirror5c to 8c, xzero8, xstart |
+| capacitors | xcomp1, xcomp8 and xstart_hold over the mirrors |
+
+The six line-end units, xcopy and xend1 share one geometry family and stand
+in two rows in common centroid, with xcopy and xend1 point-symmetric about
+the centre. The eight mirror units stand three by three about xmirror_ref.
+xcomp8's bottom plate sits on ibias, the dominant node, because its plate
+parasitic on comp8 shunts xzero8 and cost line end 8 about 1 degree of
+phase margin the other way round. The q-mode input stands in four rows:
+the sinks on vtau, the switches with the pull-down leg's drops, the
+pull-up leg's four long pfets, and the mirror with the sources and the
+drivers.
+
+Every port is a metal2 stub at the cell's edge: vtau1 to vtau8 on the bias
+block's top edge and ibias, vdd and vss on its bottom edge; vtau, qhigh and
+qlow on the q-mode input's top edge and qmode, vdd and vss on its bottom
+edge. The schematic lost its estimated wire loads, which the extraction
+replaces, and gained the two dummy segments.
+
+signoff/hohtap_bias.toml (kind analog) runs DRC, LVS and extraction on both
+cells and the locked bias_tilt row on the bias block alone. Its bench
+(benches/bias.sp) loads each line end with the section that the cascade
+puts there (eight schematic sections chained as in the cascade, and the
+q-mode input on vtau1), draws ibias from the host's PTAT source with its
+0.2 V compliance, and measures the current of one tau unit (W = 7.31 um,
+L = 10 um) under the section's native cascode on vtau1 over that of one on
+vtau8. The layout fault tests/faults/bias_replica_wrong_track.patch drops
+xcopy's drain on the neighbouring drain8 track, so the 1:8 mirror loses its
+reference, and LVS catches it. signoff/hohtap.toml lists both cells with
+their layouts, so every cascade row runs on their extraction.
+
+### Macro
+
+![drawn macro](doc/hohtap_cascade.png)
+
+layout/hohtap_cascade.tcl places the drawn blocks in a fixed floorplan and
+wires them with its own straight wires. The eight sections stand in one
+row from vin on the left to tap 8 on the right, in the cascade's order of
+variants (s12, s12, s34, s34, s58, s58, s58, s58), their bottom edges in
+line. The bias block and the q-mode input stand under sections 1 to 3,
+and a channel of metal3 tracks between them and the row carries vtau1 to
+vtau8, qhigh and qlow along the macro. A gap before every section and
+after the last (6.6 um before section 1, 10.2 um between sections) holds
+metal2 columns at a 1.2 um pitch: the tap from one section's
+vout to the next one's vin and up to the top edge, the tap current up to
+the top edge, qhigh and qlow and the next section's vtau down to their
+tracks, and a vdd and a vss strap. Each section's edge ports reach their
+columns by metal1. A vdd ring outside a vss ring runs round the macro,
+metal3 along the top and bottom and metal2 up the sides, and the straps
+join it at the top and, where no block stands below, at the bottom. The
+blocks' supplies drop straight to the bottom rings. The script reads each
+block's ports from its .mag, so a block can be redrawn without touching
+the macro's script, and it stops if two metal1 stubs of different nets
+would meet or if a block's drop would cross a column.
+
+| | size (um) | area (um2) |
+|---|---|---|
+| macro | 1170.34 x 215.74 | 252483 |
+| blocks: two s12, two s34, four s58, bias block, q-mode input | | 126063 |
+
+The blocks fill half of the macro. The rest is the band under sections 4
+to 8, which the bias block's height sets, the gaps and the rings.
+
+Every port is a pin on metal at the macro's edge. Positions are the pin's
+centre along its edge, from the macro's lower left corner.
+
+| port | layer | edge | position (um) | direction |
+|---|---|---|---|---|
+| vin | met2 | bottom | x = 8.00 | input |
+| ibias | met2 | bottom | x = 255.69 | input |
+| qmode | met2 | bottom | x = 383.87 | input |
+| vtap1 to vtap8 | met2 | top | x = 133.51, 261.42, 396.64, 531.86, 688.28, 844.70, 1001.12, 1157.54 | output |
+| iout1 to iout8 | met2 | top | x = 132.31, 260.22, 395.44, 530.66, 687.08, 843.50, 999.92, 1156.34 | output |
+| vdd | met2 | left | the outer ring's side, y = 1.59 to 214.15 | power |
+| vss | met3 | left | stub of the inner ring, y = 3.50 to 5.50 | ground |
+
+The signal pins are 0.32 um wide. The macro's configuration,
+signoff/hohtap_cascade.toml (kind analog), runs DRC in KLayout's and
+Magic's rules, LVS of the flattened macro against cells/hohtap_cascade.spice
+and its children, extraction, the lef check, and the locked macro_function
+row, the func tone and measure on the extracted macro at every corner.
+The cascade's schematic lost its estimated loads on qhigh and qlow, because
+LVS compares it with the drawing, so the cascade's own configuration
+simulates the top-level wires of no block, and only macro_function runs
+with them.
+
+### Views
+
+| view | file | made by |
+|---|---|---|
+| LEF abstract | build/views/hohtap_cascade.lef | `make views` (Magic's `lef write -hide`: pins on their metal, every other shape an obstruction) |
+| Verilog blackbox | verilog/hohtap_cascade.v | by hand; vdd and vss under `ifdef USE_POWER_PINS` |
+| xschem symbol | xschem/hohtap_cascade.sym | by hand; pins in the subcircuit's order |
+| xschem testbench | xschem/hohtap_cascade_tb.sch | by hand; supply, the PTAT reference, vin through 10 kOhm, qmode low, diode loads |
+
+`make check` makes the LEF before the sign-off, and the macro's
+configuration hands it to signoff's lef check. tests/test_views.py compiles
+the blackbox with iverilog and reads it with yosys, each with and without
+USE_POWER_PINS, checks its ports and directions against the subcircuit,
+netlists the testbench with `xschem -n -s -q -x`, checks that the netlist
+calls hohtap_cascade with its nodes in the subcircuit's port order, and
+runs the deck in ngspice at tt, where the reference pin sits 0.85 V under
+vdd with 5.0 nA, every tap sits at 1.140 to 1.141 V and every tap current
+flows into its load (0.5 to 1.7 nA). A test whose tool is missing fails.
