@@ -138,9 +138,10 @@ corner. Status is signoff's verdict on the row. A stretch row is printed and
 gates nothing.
 
 The source column gives what was simulated. The cascade benches simulate every
-section, the bias block and the q-mode input as their Magic extractions
-(wiring capacitance only), without the wires between them, which only the
-macro's own row (macro_function) simulates. The range bench simulates the
+section and the bias block as their Magic extractions (wiring capacitance
+only) and the q-mode input as its schematic, without the wires between
+them, which only the macro's own row (macro_function) simulates with every
+block drawn. The range bench simulates the
 OTAs from their schematics alone. The loop bench simulates the wide OTA from
 its schematic and the bias block from its extraction, with each line-end
 loop opened at the devices that sense that line end, found by their nets.

@@ -469,3 +469,18 @@ below are answered as listed.
        no time back (Design failures, "One ngspice run for the burst's ac
        and transient gave nothing back").
      - the CI run's wall time in the README
+   * - 36
+     - The qmode edge is not simulated on the drawn q-mode input: on its
+       extraction the edge's transient fell to steps of a few nanoseconds
+       and would not finish in 12 minutes at any corner, so the cascade's
+       configuration simulates the input from its schematic. The drawn
+       input coupled its own output lines to the Schmitt stage's sense
+       node (12.1 fF from qhigh, 6.3 fF from qlow).
+     - costs trust
+     - The tracks are reordered so that sense runs beside quiet nets
+       (1.4 fF and 0.2 fF left). The cause of the slow transient was not
+       found (Design failures, "The qmode edge would not finish on the
+       drawn q-mode input"), and the gap stays open.
+     - q-mode input's DRC and LVS in the bias block's configuration; row
+       macro_function with the pin low; row qmode_edge on the schematic
+       input only

@@ -1052,3 +1052,34 @@ Fix
    None in the bench. The configurations run side by side in `make check`
    instead, so the drawn blocks' checks fill the cores that the cascade's
    last runs leave idle.
+
+The qmode edge would not finish on the drawn q-mode input
+---------------------------------------------------------
+
+Symptom
+   With the q-mode input's extraction in the cascade's configuration, the
+   qmode_edge runs with the pin rising (qstart 0) were still running after
+   12 minutes at every corner, where they had taken 34 to 39 s. A scratch
+   copy at tt took 3 minutes to reach 6 ms: as qhigh rose through 1 V, the
+   steps fell to 4 to 10 ns and every node of the input moved in a
+   sawtooth of about 1 us (qhigh dropping 3.6 mV and recovering).
+
+Cause
+   Not found in full. The schematic input, even with its nodes loaded by
+   the extraction's capacitance to ground (60 fF on sense, 32 fF on qhigh,
+   24 fF on qlow), ran the same 6 ms in 13 s, and so did the extraction
+   with the couplings of qhigh and qlow to other signal nets removed, or
+   with every capacitor on sense removed. The drawn input had 12.1 fF
+   from qhigh and 6.3 fF from qlow to sense, the Schmitt stage's own
+   input, along shared channels. Tried on scratch copies: those tracks
+   reordered so that sense runs beside quiet nets (qhigh to sense 1.4 fF,
+   qlow to sense 0.2 fF; kept), 300 fF from the mirror gate to vdd,
+   drivers of four times the current, and 120 fF on each q-mode line.
+   None brought the run under 70 s for 6 ms.
+
+Fix
+   The cascade's configuration simulates the q-mode input from its
+   schematic. Its drawn cell is checked in its own configuration (DRC,
+   LVS, extraction) and in the extracted macro, whose macro_function row
+   runs with the pin held low. The qmode edge on the drawn input is not
+   simulated.

@@ -394,12 +394,12 @@ set y0 0.4
 set track(0,vss) $y0
 set height [stack $column_centre $y0 [list \
     [list 0 centre $sink_row] \
-    {1 {vss vtau mirror qmode sinkn keepn highn lown drop sense qhigh qlow}} \
+    {1 {vss sense vtau mirror qmode sinkn keepn highn lown drop qhigh qlow}} \
     [list 1 centre $switch_row] \
     {2 {stack1 stack2 stack3 sourcep qmode sense}} \
     [list 2 bottom $stack_row] \
     [list 3 bottom $source_row] \
-    {4 {vdd mirror sourcep keepp highp lowp qhigh sense qlow}}]]
+    {4 {sense vdd mirror sourcep keepp highp qhigh lowp qlow}}]]
 
 flatten $top
 load $top

@@ -713,8 +713,15 @@ q-mode input on vtau1), draws ibias from the host's PTAT source with its
 L = 10 um) under the section's native cascode on vtau1 over that of one on
 vtau8. The layout fault tests/faults/bias_replica_wrong_track.patch drops
 xcopy's drain on the neighbouring drain8 track, so the 1:8 mirror loses its
-reference, and LVS catches it. signoff/hohtap.toml lists both cells with
-their layouts, so every cascade row runs on their extraction.
+reference, and LVS catches it. signoff/hohtap.toml lists the bias block
+with its layout, so every cascade row runs on its extraction. The q-mode
+input stays a schematic there: on its extraction the qmode edge's transient
+fell to steps of a few nanoseconds as qhigh rose and would not finish in 12
+minutes at any corner, and the cause was not found (see Design failures).
+Its tracks keep the Schmitt stage's sense node beside quiet nets, which
+took the coupling from qhigh to sense from 12.1 fF to 1.4 fF. The drawn
+input is checked by its own DRC, LVS and extraction and runs, with the pin
+held low, in the extracted macro.
 
 ### Macro
 
