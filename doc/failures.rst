@@ -1083,3 +1083,26 @@ Fix
    LVS, extraction) and in the extracted macro, whose macro_function row
    runs with the pin held low. The qmode edge on the drawn input is not
    simulated.
+
+The drawn tilt line slowed every cascade run
+--------------------------------------------
+
+Symptom
+   With the bias block's extraction in the cascade's configuration, a CI
+   run's ac runs took 8.7 s on average against 6.4 s, its burst runs 26 s
+   against 22.7 s and its rippled ground runs a fifth longer, which put
+   the sign-off over 30 minutes on 8 cores.
+
+Cause
+   The tilt line was drawn as an array of 288 separate res_high_po pieces
+   joined in metal1, so the extraction held 345 devices and 661
+   capacitors for the bias block's 58, and most of a short run's time is
+   spent setting up the kit's device instances.
+
+Fix
+   Each segment is one snake of 32 pieces from the generator. The
+   extraction holds 66 devices and 110 capacitors, and the section-1
+   burst at tt took 2.8 s for its ac run and 12.7 s for its transient
+   (beside two other sign-off runs). bias_tilt and the line-end loops'
+   margins are unchanged to the third digit.
+

@@ -68,7 +68,7 @@ proc device {role} {
     set generator $kind($role)
     switch -glob $generator {
         *cap_mim* {set parameters [list w $w l $l]}
-        *res_high_po* {set parameters [list w $w l $l nx $count]}
+        *res_high_po* {set parameters [list w $w l $l nx $count snake 1]}
         default {
             if {$count eq ""} {set count 1}
             set parameters [list w [expr {$w / $count}] l $l nf $count]
@@ -87,14 +87,15 @@ proc device {role} {
         return
     }
 
-    # resistor: metal1 pads at both ends of each piece, left to right
+    # resistor: one snake of count pieces, its two poly contacts left to right
     if {[string match *res_high_po* $generator]} {
-        set terminal($role,top) {}
-        set terminal($role,bottom) {}
-        foreach r [lsort -real -index 0 [rects $cell viali]] {
+        set terminal($role,ends) {}
+        foreach r [lsort -real -index 0 [rects $cell xpolycontact]] {
             lassign $r x1 y1 x2 y2
-            set side [expr {$y1 > 0 ? "top" : "bottom"}]
-            lappend terminal($role,$side) [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+            lappend terminal($role,ends) [list [expr {($x1 + $x2) / 2.0}] $y1 $y2]
+        }
+        if {[llength $terminal($role,ends)] != 2} {
+            error "$cell: [llength $terminal($role,ends)] poly contacts where a snake has two"
         }
         return
     }

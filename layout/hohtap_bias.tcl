@@ -18,7 +18,7 @@ array set size {
     comp1       {44 44}
     comp8       {40 40}
     hold        {10 10}
-    line        {0.35 57.5 288}
+    line        {0.35 57.5 32}
     qsink       {1.5 10}
     qlong       {0.42 20}
     qbias       {0.42 10}
@@ -31,9 +31,9 @@ array set size {
     pswitch     {0.42 1}
 }
 
-# the tilt line is one array of pieces: seven segments of 32 in series and a dummy segment of 32 at
-# each end, so every l = 1840 segment is 32 pieces of 57.5 um
-set pieces 32
+# the tilt line is a row of nine snakes of 32 pieces of 57.5 um: the seven l = 1840 segments in series
+# and a dummy segment at each end
+set segments 7
 
 array set kind {
     unit        sky130_fd_pr__nfet_01v8_lvt
@@ -218,8 +218,12 @@ set column_width [expr {max([row_width $mirror_lower], [row_width [concat $repli
 # tilt line on the left, risers, then the device column
 set y0 0.4
 set line_left 0.6
-place line line $line_left $y0
-set line_right [expr {$line_left + [frame_width line]}]
+set line_row {}
+for {set k 0} {$k <= $segments + 1} {incr k} {
+    lappend line_row [list line_$k line]
+}
+place_row line $line_left $y0 bottom $line_row
+set line_right [expr {$line_left + [row_width $line_row]}]
 set riser_nets {vss 2.0 ibias 2.0 vdd 1.0 vtau1 0.6 vtau8 0.6 drain8 0.6 mirror 0.6 mirror_y 0.6 mirror_x 0.6
     sense1 0.6 kick 0.6 comp1 0.6 comp8 0.6 end 1.0}
 set x [expr {$line_right + 1.0}]
@@ -270,37 +274,41 @@ cellname delete scratch
 
 wire_devices $nets
 
-# tilt line: a meander through the pieces, joined at the bottom after an even piece and at the top
-# after an odd one, so every segment starts and ends at the top; the dummy segments' pieces are all on vss
-lassign $origin(line) lx ly
-set top_pads [lmap pad $terminal(line,top) {list [expr {$lx + [lindex $pad 0]}] [expr {$ly + [lindex $pad 2] - 0.15}]}]
-set bottom_pads [lmap pad $terminal(line,bottom) {list [expr {$lx + [lindex $pad 0]}] [expr {$ly + [lindex $pad 1] + 0.15}]}]
-set active_first $pieces
-set active_last [expr {8 * $pieces - 1}]
-for {set i $active_first} {$i < $active_last} {incr i} {
-    set pads [expr {($i - $active_first) % 2 ? $top_pads : $bottom_pads}]
-    lassign [lindex $pads $i] xa y
-    lassign [lindex $pads [expr {$i + 1}]] xb
-    hwire metal1 $xa $xb $y 0.3
+# tilt line: each snake's two contacts come out at its bottom corners; a segment's right contact joins
+# the next one's left across their shared guard ring, and the dummies' contacts go to that ring (vss)
+proc line_contact {k side} {
+    lassign $::origin(line_$k) ox oy
+    lassign [lindex $::terminal(line,ends) [expr {$side eq "L" ? 0 : 1}]] x y1 y2
+    set x [expr {$ox + $x}]
+    foreach y [list [expr {$y1 + 0.3}] [expr {($y1 + $y2) / 2.0}] [expr {$y2 - 0.3}]] {
+        paint_via viali $x [expr {$oy + $y}]
+    }
+    vwire metal1 $x [expr {$oy + $y1 + 0.3}] [expr {$oy + $y2 - 0.3}] 0.29
+    return [list $x [expr {$oy + ($y1 + $y2) / 2.0}]]
 }
-set ring_top [expr {$ly + [lindex $frame(line) 3]}]
-set ring_bottom [expr {$ly + [lindex $frame(line) 1]}]
-foreach {first last} [list 0 [expr {$pieces - 1}] [expr {8 * $pieces}] [expr {9 * $pieces - 1}]] {
-    foreach pads [list $top_pads $bottom_pads] ring_y [list $ring_top $ring_bottom] {
-        lassign [lindex $pads $first] xa y
-        lassign [lindex $pads $last] xb
-        hwire metal1 $xa $xb $y 0.3
-        vwire metal1 $xa $y $ring_y 0.23
-        paint_via viali $xa $ring_y
+set ring_bottom [expr {[lindex $origin(line_0) 1] + [lindex $frame(line) 1]}]
+foreach k [list 0 [expr {$segments + 1}]] {
+    foreach side {L R} {
+        lassign [line_contact $k $side] x y
+        vwire metal1 $x $y $ring_bottom 0.29
+        paint_via viali $x $ring_bottom
     }
 }
-
-# line taps: vtau1 at the first active piece, vtau2 to vtau7 where segments meet, vtau8 at the last
-for {set k 1} {$k <= 8} {incr k} {
-    set piece [expr {$k < 8 ? $k * $pieces : $active_last}]
-    lassign [lindex $top_pads $piece] x y
-    paint_via via1 $x $y
-    set tap(vtau$k) [list $x $y]
+for {set k 1} {$k <= $segments + 1} {incr k} {
+    if {$k <= $segments} {
+        lassign [line_contact $k L] xl y
+    }
+    if {$k == 1} {
+        set joint $xl
+    } else {
+        lassign [line_contact [expr {$k - 1}] R] xr y
+        set joint [expr {$k <= $segments ? ($xr + $xl) / 2.0 : $xr}]
+        if {$k <= $segments} {
+            hwire metal1 $xr $xl $y 0.29
+        }
+    }
+    paint_via via1 $joint $y
+    set tap(vtau$k) [list $joint $y]
 }
 foreach net {vtau1 vtau8} {
     lassign $tap($net) x y

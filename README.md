@@ -665,16 +665,18 @@ in the channels between them, reached by metal2.
 
 | cell | size (um) | area (um2) | devices |
 |---|---|---|---|
-| hohtap_bias | 356.87 x 77.37 | 27611 | 58 |
+| hohtap_bias | 362.07 x 77.37 | 28013 | 58 |
 | hohtap_qmode | 103.98 x 27.62 | 2872 | 25 |
 
-The tilt line fills the left of the bias block as one generator array of
-288 res_high_po pieces (W = 0.35 um, L = 57.5 um) joined in a metal1
-meander. Each L = 1840 um segment of the schematic is 32 pieces in series,
-which LVS merges back, and the 32 pieces at each end form a dummy segment
-with every terminal on vss, so the first and last working pieces see the
-same neighbours as the rest. vtau1 to vtau8 leave the line where its
-segments meet and run straight up to the top edge.
+The tilt line fills the left of the bias block as a row of nine snakes
+from the kit's res_high_po generator, each 32 pieces (W = 0.35 um, L =
+57.5 um) bent into one device, so the extraction gives one resistor of
+L = 1839.9 um for each L = 1840 um segment of the schematic. The seven
+segments stand in series in the middle, each one's right contact joined to
+the next one's left across their shared guard ring, and a dummy segment at
+each end has both contacts on vss, so the first and last working segments
+see the same neighbours as the rest. vtau1 to vtau8 leave the line at the
+joints and run straight up to the top edge.
 
 The devices stand in a column to the right of the line.
 
