@@ -394,7 +394,10 @@ Review of the drawn cascade
 With the bias block, the q-mode input and the macro drawn, the change was
 reviewed by reading its scripts, configurations, benches and the runs of
 each new configuration, with short runs on scratch copies. The findings
-below are answered as listed.
+below are answered as listed. The CI run on a clean clone at b816a2c ends
+the cascade's configuration in SIGNOFF OPEN with only burst_samples and
+burst_headroom open, and the bias block's, the macro's and each variant's
+in SIGNOFF PASS, in 28 minutes on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -436,13 +439,13 @@ below are answered as listed.
        compares with the macro.
      - costs trust
      - The macro's configuration runs the func tone on the whole extracted
-       macro at every corner. Its selectivity, 33.1, 39.4 and 26.3 dB at
+       macro at every corner. Its selectivity, 33.0, 39.4 and 26.3 dB at
        tt, ss_cold and ff_hot, is within 0.1 dB of the cascade's on its
        extracted blocks.
      - row macro_function
    * - 33
-     - The blocks fill half of the macro (126063 of 252483 um2): the band
-       under sections 4 to 8 is empty, because the bias block, 77 um tall,
+     - The blocks fill half of the macro (126465 of 252483 um2): the band
+       under sections 5 to 8 is empty, because the bias block, 77 um tall,
        sets the band's height under the whole row.
      - costs area
      - Not changed. A second row of sections would put a long wire on a
@@ -461,10 +464,14 @@ below are answered as listed.
        and LVS
    * - 35
      - Two more configurations would have pushed CI past 30 minutes on 8
-       cores if run after the cascade's, whose last runs leave cores idle.
+       cores if run after the cascade's, whose last runs leave cores idle,
+       and the bias block's first extraction (345 devices, the tilt line
+       in 288 pieces) made every cascade run a fifth to a third longer.
      - blocks landing
      - ``make check`` runs every configuration side by side and prints
-       each one's output whole once all have finished. Merging each
+       each one's output whole once all have finished. Each tilt-line
+       segment is one snake resistor, so the extraction holds 66
+       devices. Merging each
        burst's ac and transient into one ngspice run was tried and gave
        no time back (Design failures, "One ngspice run for the burst's ac
        and transient gave nothing back").

@@ -1091,7 +1091,7 @@ Symptom
    With the bias block's extraction in the cascade's configuration, a CI
    run's ac runs took 8.7 s on average against 6.4 s, its burst runs 26 s
    against 22.7 s and its rippled ground runs a fifth longer, which put
-   the sign-off over 30 minutes on 8 cores.
+   the sign-off on course for about 33 minutes on 8 cores.
 
 Cause
    The tilt line was drawn as an array of 288 separate res_high_po pieces
@@ -1103,6 +1103,6 @@ Fix
    Each segment is one snake of 32 pieces from the generator. The
    extraction holds 66 devices and 110 capacitors, and the section-1
    burst at tt took 2.8 s for its ac run and 12.7 s for its transient
-   (beside two other sign-off runs). bias_tilt and the line-end loops'
-   margins are unchanged to the third digit.
+   (beside two other sign-off runs). bias_tilt stayed 8.003 at ss_cold,
+   and line end 8's margin at ff_hot went from 62.73 to 62.68 degrees.
 

@@ -95,70 +95,80 @@ in signoff/pending, which CI prints.
 ## Results
 
 The cascade's figures below come from one run of
-`signoff run signoff/hohtap.toml` in which every section is the extracted
-layout of its variant (wiring capacitance from Magic) and the bias block and q-mode input are
-their schematics with junction areas and estimated wire loads. signoff's own
-table calls these figures schematic, because the configuration is of kind
-models and those blocks are not drawn. The model rows compare the cascade of
-eight Verilog-A section models with that transistor cascade (see Model). The
-run was the CI run of `.ci/run` on a clean clone at commit 14868f9. The
-corners are tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors
-high) and ff_hot (70 C, 1.98 V, resistors and capacitors low).
+`signoff run signoff/hohtap.toml` in which every section and the bias
+block are the extracted layouts of their cells (wiring capacitance from
+Magic) and the q-mode input is its schematic with junction areas (see
+Layout for why). The wires between blocks are not in that run. signoff's
+own table calls these figures schematic, because the configuration is of
+kind models. The macro row comes from `signoff run
+signoff/hohtap_cascade.toml` on the whole extracted macro and the tilt row
+from `signoff run signoff/hohtap_bias.toml` on the extracted bias block
+alone. The model rows compare the cascade of eight Verilog-A section models
+with the transistor cascade (see Model). The runs were those of the CI run
+of `.ci/run` on a clean clone at commit b816a2c. The corners are tt (27 C,
+1.8 V), ss_cold (0 C, 1.62 V, resistors and capacitors high) and ff_hot
+(70 C, 1.98 V, resistors and capacitors low).
 
 | figure | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 33.0 | 39.4 | 26.2 | met |
-| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 32.7 | 35.7 | 26.3 | met |
-| burst ripple, worst section (mVpp) | at most 1 | 0.37 | 0.43 | 0.43 | met |
-| section-1 burst ripple, 40 samples (mVpp) | at most 1 | 0.07 to 2.38 | 0.15 to 2.50 | 0.08 to 2.11 | missed (12, 14 and 8 samples over) |
+| selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 33.0 | 39.3 | 26.3 | met |
+| the same on the extracted macro (dB) | at least 20 | 33.0 | 39.4 | 26.3 | met |
+| the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 32.7 | 36.3 | 26.3 | met |
+| burst ripple, worst section (mVpp) | at most 1 | 0.37 | 0.43 | 0.41 | met |
+| section-1 burst ripple, 40 samples (mVpp) | at most 1 | 0.09 to 3.54 | 0.12 to 3.71 | 0.06 to 3.17 | missed (15, 16 and 12 samples over) |
 | smallest vds of the pair devices, cascodes, bias units and equalisers, sections 1 to 3, section-1 burst (U_T) | at least 4 | | 1.07 | 0.92 | missed |
-| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.281 | 1.275 | 1.276 | met |
-| fn1, 40 samples (Hz) | 3000 to 5000 | 3590 to 4132 | 3253 to 3785 | 3987 to 4522 | met |
-| fn8, 40 samples (Hz) | 300 to 700 | 486 to 508 | 434 to 456 | 548 to 570 | met |
-| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3416 to 4331 | 3096 to 3966 | 3793 to 4741 | met |
-| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 462 to 533 | 413 to 479 | 521 to 598 | met |
-| mean section Q, 40 samples | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
+| smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.288 | 1.283 | 1.268 | met |
+| fn1, 40 samples (Hz) | 3000 to 5000 | 3620 to 4155 | 3284 to 3808 | 4014 to 4544 | met |
+| fn8, 40 samples (Hz) | 300 to 700 | 484 to 512 | 432 to 459 | 546 to 574 | met |
+| fn1 with ibias 5% low and high, 40 samples each (Hz) | 3000 to 5000 | 3444 to 4354 | 3125 to 3990 | 3818 to 4763 | met |
+| fn8 with ibias 5% low and high, 40 samples each (Hz) | 300 to 700 | 461 to 537 | 411 to 482 | 519 to 602 | met |
+| mean section Q, 40 samples | 2.38 to 3.22 | 2.65 | 2.57 | 2.75 | met |
 | Q of sections 1 to 8, nominal devices | 2.38 to 3.22 | 2.81 to 2.50 | 2.67 to 2.47 | 3.01 to 2.53 | met |
-| sigma of Q over mean, worst section | at most 0.12 | 0.064 | 0.067 | 0.059 | met |
+| sigma of Q over mean, worst section | at most 0.12 | 0.074 | 0.077 | 0.069 | met |
 | mean section Q, qmode at 0.3 vdd | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
 | mean section Q, qmode left open (100 GOhm to vdd) | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
-| taps 20 to 25 ms after a 10 ms qmode edge, rising and falling (mVpp) | at most 1 | 0.0002 | 0.0005 | 0.0001 | met |
+| taps 20 to 25 ms after a 10 ms qmode edge, rising and falling (mVpp) | at most 1 | 0.0002 | 0.0008 | 0.0001 | met |
 | mean Q, host's ground 10 mV below and above vss | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
 | mean Q, 10 mVpp at 1 MHz on the host's ground (step fit) | 2.38 to 3.22 | 2.69 | 2.62 | 2.79 | met |
-| section-1 burst, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.37 to 0.40 | 0.41 to 0.44 | 0.41 | met |
-| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 2.65 | 2.66 | 2.58 | met |
+| section-1 burst, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.37 to 0.40 | 0.41 to 0.45 | 0.40 to 0.41 | met |
+| THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 2.65 | 2.66 | 2.59 | met |
 | noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 399 | 348 | 474 | met |
 | supply current (nA) | at most 300 | 276.4 | | | met |
-| supply current, qmode at 0.3 and 0.7 vdd (nA) | at most 300 | 278.7, 279.6 | | | met |
-| supply current, 40 samples (nA) | at most 300 | 262.4 to 289.8 | | | met |
-| change of the supply current over its 2 ms record, 40 samples (nA) | at most 0.5 | 0.21 worst | | | met |
+| supply current, qmode at 0.3 and 0.7 vdd (nA) | at most 300 | 278.7, 281.9 | | | met |
+| supply current, 40 samples (nA) | at most 300 | 267.2 to 289.7 | | | met |
+| change of the supply current over its 2 ms record, 40 samples (nA) | at most 0.5 | 0.22 worst | | | met |
 | linear range ratio, wide over narrow, both wide amplifiers | at least 1.23 | 2.06 | 2.08 | 2.05 | met |
-| phase margin, worst of three loops (deg) | at least 60 | 69.3 | 71.6 | 67.1 | met |
+| phase margin, worst of three loops (deg) | at least 60 | 66.3 | 68.6 | 62.7 | met |
 | tap 8 DC shift from 1.62 to 1.98 V supply (mV) | at most 10 | 1.52 | 1.55 | 1.51 | met |
-| gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.046 | 0.038 | 0.053 | met |
-| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.015 | 0.014 | 0.013 | met |
+| gain from vdd ripple to tap 8, 100 Hz to 10 kHz (V/V) | at most 0.1 | 0.042 | 0.035 | 0.049 | met |
+| tilt of the drawn bias block alone, tau unit current on vtau1 over vtau8 | 4.29 to 16.7 | 8.011 | 8.003 | 8.017 | met |
+| model against transistors, tap 8 peak gain (dB) | at most 1.5 | 0.014 | 0.014 | 0.013 | met |
 | model cascade's fn1 (Hz) | 3000 to 5000 | 3886 | 3536 | 4291 | met |
 | model cascade's fn8 (Hz) | 300 to 700 | 500 | 448 | 562 | met |
 | stretch: mean Q in the Q 3.5 mode (qmode at 0.7 vdd) | 2.975 to 4.025 | 3.47 | 3.36 | 3.63 | met |
-| stretch: burst in the Q 3.5 mode, nominal devices (mVpp) | at most 1 | 0.52 | 0.60 | 0.62 | met |
+| stretch: burst in the Q 3.5 mode, nominal devices (mVpp) | at most 1 | 0.52 | 0.59 | 0.62 | met |
 
 The noise row is met in attempt 5, capacitance and Q by position (see the
 design records). The 40-sample burst row and the headroom row, after three
 recorded attempts each, are missed and stand in signoff/pending with their
-records in the design records, so the run ends in SIGNOFF OPEN. The three
-planted circuit faults are caught, the switch fault on section 1 of the
-first variant. Each drawn variant alone passes its own configuration,
-signoff/hohtap_section_s12.toml, _s34.toml and _s58.toml, with SIGNOFF PASS
-(see Layout). The datasheet, doc/datasheet.rst, holds the full table with each
+records in the design records, so the run ends in SIGNOFF OPEN. With the
+bias block extracted, the cascade's netlist draws its mismatch in another
+order, so the 40 dies differ from the earlier runs' (15, 16 and 12 over
+against 12, 14 and 8, worst 3.71 mVpp against 2.50). The three planted
+circuit faults are caught, the switch fault on section 1 of the first
+variant and the line-end fault, drawn in the bias block's layout too, on
+model_fn_first. Each drawn variant, the bias block with the q-mode input,
+and the macro pass their own configurations with SIGNOFF PASS (see
+Layout). The datasheet, doc/datasheet.rst, holds the full table with each
 row's run and source.
 
-On four of the ac runs (ss_cold sample 6 with ibias nominal and 5% high,
-ff_hot samples 4 and 19 with ibias 5% high), gmin and source stepping fail
-and ngspice falls back to a transient. The fixture runs that transient for 20 ms, so it ends settled
-(see doc/failures.rst), and signoff notes each such run. The idle current at
-ff_hot depends on which path finds the operating point, by about 1%, which
-is not traced yet (see doc/failures.rst). Every idle-current run at tt took
-gmin or source stepping.
+On three of the ac runs (ff_hot sample 27 with ibias nominal, sample 6
+with ibias 5% low and sample 17 with ibias 5% high) and on the idle-current
+run at tt with qmode at 0.7 vdd, gmin and source stepping fail and ngspice
+falls back to a transient. The fixture runs that transient for 20 ms, so
+it ends settled (see doc/failures.rst), and signoff notes each such run.
+The idle current at ff_hot depends on which path finds the operating point,
+by about 1%, which is not traced yet (see doc/failures.rst).
 
 The stretch burst in the Q 3.5 mode is met on nominal devices only.
 `make burst35-samples` (outside CI) runs the Q 3.5 burst at section 1 over
@@ -169,22 +179,23 @@ not traced on these dies. At Q 2.8 the same failure follows the DC shift
 that a die's mismatch builds up in the first sections (see Burst over
 mismatch, cause).
 
-That CI run took 27 minutes 15 seconds on 8 cores, against an aim of 30.
-The sign-off of the cascade's configuration spent 1398 s in its rows and
-184 s in its faults, and each variant's configuration about 20 s. The
-longest single runs were the section-1 bursts under the 1 MHz ground
-ripple, 6.3 to 7.6 minutes each on the fully loaded machine, which start
-first, and the Q fits under the same ripple, 4.9 to 5.5 minutes (from the
-run folders' file times). A burst run took 25 s on average on the loaded
-machine (22 s alone on an idle one) and an ac run 8 s, and the slowest
-start-up (ff_hot, 100 us ramp) took 148 s. The CI run on a clean clone of
-the records' commit (61ab93b, no change to a circuit or bench) gave the
-same figures to the last digit in 21 minutes 43 seconds, with 1095 s in the
-rows, 156 s in the faults and its longest run 6.5 minutes, so the time
-varies by a quarter from run to run on this machine. The margin to the 30 minutes is
-small, and the burst runs, which hold a third of the sign-off's run time,
-still solve their operating point twice (once for the ac run that finds
-fn and once for the transient).
+That CI run took 27 minutes 54 seconds on 8 cores, against an aim of 30.
+`make check` runs the six configurations side by side. The cascade's spent
+1414 s in its rows and 203 s in its faults; the bias block's, the macro's
+and each variant's finished within the first two minutes, the macro's
+slowest check being its DRC (93 s). The longest single runs were the
+section-1 bursts under the 1 MHz ground ripple, 6.7 to 8.3 minutes each on
+the fully loaded machine, which start first, and the Q fits under the same
+ripple, 5.6 to 6.4 minutes (from the run folders' file times). A burst run
+took 24 s and an ac run 7 s on average. The three earlier CI runs of the
+section variants took 21 minutes 43 seconds to 27 minutes 15 seconds with
+four configurations one after the other, so the time varies by a quarter
+from run to run on this machine, and the margin to the 30 minutes is small.
+Two CI runs on the way were stopped: one with the q-mode input extracted,
+whose qmode edge runs had not finished after 12 minutes, and one with the
+tilt line in 288 separate pieces, which was heading for about 33 minutes
+(see Design failures). One ngspice run for a burst's ac analysis and
+transient was tried and gave no time back.
 
 ## Interface
 
@@ -640,7 +651,7 @@ variant on its own bias and writes the one that its configuration names.
 | s58 | ff_hot | 5 | 2.607 | 8 | 2.564 |
 
 The figures come from the three variant configurations in the CI run at
-14868f9, each ending in SIGNOFF PASS (DRC clean in KLayout's and Magic's
+b816a2c (the same to the table's last digit as at 14868f9), each ending in SIGNOFF PASS (DRC clean in KLayout's and Magic's
 rules, LVS matched). Every value lies within the 2.38 to 3.22 of the
 section_q row; the lowest, 2.497 for s58 at ss_cold and position 8, is
 0.12 above the floor, and the highest, 2.944 for s12 at ff_hot, 0.28 under
@@ -733,7 +744,7 @@ layout/hohtap_cascade.tcl places the drawn blocks in a fixed floorplan and
 wires them with its own straight wires. The eight sections stand in one
 row from vin on the left to tap 8 on the right, in the cascade's order of
 variants (s12, s12, s34, s34, s58, s58, s58, s58), their bottom edges in
-line. The bias block and the q-mode input stand under sections 1 to 3,
+line. The bias block and the q-mode input stand under sections 1 to 4,
 and a channel of metal3 tracks between them and the row carries vtau1 to
 vtau8, qhigh and qlow along the macro. A gap before every section and
 after the last (6.6 um before section 1, 10.2 um between sections) holds
@@ -752,9 +763,9 @@ would meet or if a block's drop would cross a column.
 | | size (um) | area (um2) |
 |---|---|---|
 | macro | 1170.34 x 215.74 | 252483 |
-| blocks: two s12, two s34, four s58, bias block, q-mode input | | 126063 |
+| blocks: two s12, two s34, four s58, bias block, q-mode input | | 126465 |
 
-The blocks fill half of the macro. The rest is the band under sections 4
+The blocks fill half of the macro. The rest is the band under sections 5
 to 8, which the bias block's height sets, the gaps and the rings.
 
 Every port is a pin on metal at the macro's edge. Positions are the pin's
@@ -763,8 +774,8 @@ centre along its edge, from the macro's lower left corner.
 | port | layer | edge | position (um) | direction |
 |---|---|---|---|---|
 | vin | met2 | bottom | x = 8.00 | input |
-| ibias | met2 | bottom | x = 255.69 | input |
-| qmode | met2 | bottom | x = 383.87 | input |
+| ibias | met2 | bottom | x = 260.89 | input |
+| qmode | met2 | bottom | x = 389.07 | input |
 | vtap1 to vtap8 | met2 | top | x = 133.51, 261.42, 396.64, 531.86, 688.28, 844.70, 1001.12, 1157.54 | output |
 | iout1 to iout8 | met2 | top | x = 132.31, 260.22, 395.44, 530.66, 687.08, 843.50, 999.92, 1156.34 | output |
 | vdd | met2 | left | the outer ring's side, y = 1.59 to 214.15 | power |
@@ -775,10 +786,10 @@ signoff/hohtap_cascade.toml (kind analog), runs DRC in KLayout's and
 Magic's rules, LVS of the flattened macro against cells/hohtap_cascade.spice
 and its children, extraction, the lef check, and the locked macro_function
 row, the func tone and measure on the extracted macro at every corner.
-The cascade's schematic lost its estimated loads on qhigh and qlow, because
-LVS compares it with the drawing, so the cascade's own configuration
-simulates the top-level wires of no block, and only macro_function runs
-with them.
+The cascade's schematic lost its estimated loads on qhigh and qlow,
+because LVS compares it with the drawing, so the cascade's own
+configuration simulates no wire between blocks, and only macro_function
+runs with them.
 
 ### Views
 
