@@ -4,6 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= ac
 CORNER ?= tt
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all signoff check test sim views crossings records burst35-samples noise-breakdown layout layout-png model datasheet clean
 
@@ -13,7 +14,7 @@ all: signoff
 signoff: layout model
 	signoff run signoff/hohtap.toml
 
-# the tests: the measurements' own tests, then sign-off of every configuration on the drawn section
+# the tests: the measurements' and views' own tests, then sign-off of every configuration on the drawn blocks
 # the configurations run side by side, because the cascade's runs leave cores idle at their end while the
 # drawn blocks' checks are mostly single-threaded; each log is printed whole once all have finished
 check: model test layout views
@@ -104,21 +105,18 @@ layout:
 	@for variant in $(SECTION_VARIANTS); do \
 		rm -f build/layout/hohtap_section_$$variant.gds; \
 		echo "== hohtap_section_$$variant"; \
-		(cd build/layout && HOHTAP_VARIANT=$$variant magic -dnull -noconsole \
-			-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/hohtap_section.tcl < /dev/null) || exit $$?; \
+		(cd build/layout && HOHTAP_VARIANT=$$variant $(MAGIC) ../../layout/hohtap_section.tcl < /dev/null) || exit $$?; \
 		test -s build/layout/hohtap_section_$$variant.gds || exit 1; \
 	done
 	@for block in $(BIAS_BLOCKS); do \
 		rm -f build/layout/$$block.gds; \
 		echo "== $$block"; \
-		(cd build/layout && HOHTAP_BLOCK=$$block magic -dnull -noconsole \
-			-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/hohtap_bias.tcl < /dev/null) || exit $$?; \
+		(cd build/layout && HOHTAP_BLOCK=$$block $(MAGIC) ../../layout/hohtap_bias.tcl < /dev/null) || exit $$?; \
 		test -s build/layout/$$block.gds || exit 1; \
 	done
 	rm -f build/layout/hohtap_cascade.gds
 	@echo "== hohtap_cascade"
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/hohtap_cascade.tcl < /dev/null
+	cd build/layout && $(MAGIC) ../../layout/hohtap_cascade.tcl < /dev/null
 	test -s build/layout/hohtap_cascade.gds
 
 # the section model, compiled for ngspice
@@ -132,8 +130,7 @@ build/models/hohtap_section.osdi: models/hohtap_section.va
 views: layout
 	mkdir -p build/views
 	rm -f build/layout/hohtap_cascade.lef build/views/hohtap_cascade.lef
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/hohtap_cascade_lef.tcl < /dev/null
+	cd build/layout && $(MAGIC) ../../layout/hohtap_cascade_lef.tcl < /dev/null
 	mv build/layout/hohtap_cascade.lef build/views/
 	test -s build/views/hohtap_cascade.lef
 

@@ -148,14 +148,23 @@ proc place {name role x y {row -1}} {
     set rowof($name) $row
 }
 
-proc frame_width {role} {
-    lassign $::frame($role) x1 y1 x2 y2
+# sizes of a box {x1 y1 x2 y2}
+proc box_width {box} {
+    lassign $box x1 y1 x2 y2
     return [expr {$x2 - $x1}]
 }
 
-proc frame_height {role} {
-    lassign $::frame($role) x1 y1 x2 y2
+proc box_height {box} {
+    lassign $box x1 y1 x2 y2
     return [expr {$y2 - $y1}]
+}
+
+proc frame_width {role} {
+    return [box_width $::frame($role)]
+}
+
+proc frame_height {role} {
+    return [box_height $::frame($role)]
 }
 
 # a row of abutted devices, where a number is a gap; guard rings of neighbours overlap

@@ -37,13 +37,11 @@ proc read_block {cell} {
 }
 
 proc block_width {cell} {
-    lassign $::bound($cell) x1 y1 x2 y2
-    return [expr {$x2 - $x1}]
+    return [box_width $::bound($cell)]
 }
 
 proc block_height {cell} {
-    lassign $::bound($cell) x1 y1 x2 y2
-    return [expr {$y2 - $y1}]
+    return [box_height $::bound($cell)]
 }
 
 # a port of a placed instance, in the macro's um
@@ -177,8 +175,9 @@ proc reach {key y} {
 
 for {set k 1} {$k <= 8} {incr k} {
     set before [expr {$k - 1}]
+    set input [expr {$k == 1 ? "vin" : "vtap$before"}]
     reach $before,vtau$k [stub xs$k vtau $column($before,vtau$k)]
-    reach $before,[expr {$k == 1 ? "vin" : "vtap$before"}] [stub xs$k vin $column($before,[expr {$k == 1 ? "vin" : "vtap$before"}])]
+    reach $before,$input [stub xs$k vin $column($before,$input)]
     reach $before,vss [stub xs$k vss $column($before,vss)]
     reach $before,vdd [stub xs$k vdd $column($before,vdd)]
     foreach {port net} [list vout vtap$k iout iout$k qhigh qhigh qlow qlow vss vss vdd vdd] {
@@ -196,9 +195,12 @@ for {set k 0} {$k <= 8} {incr k} {
         }
     }
 }
-foreach {name net channel} {hohtap_bias vtau1 vtau1 hohtap_bias vtau2 vtau2 hohtap_bias vtau3 vtau3 hohtap_bias vtau4 vtau4
-        hohtap_bias vtau5 vtau5 hohtap_bias vtau6 vtau6 hohtap_bias vtau7 vtau7 hohtap_bias vtau8 vtau8
-        hohtap_qmode vtau vtau1 hohtap_qmode qhigh qhigh hohtap_qmode qlow qlow} {
+set block_drops {}
+for {set k 1} {$k <= 8} {incr k} {
+    lappend block_drops hohtap_bias vtau$k vtau$k
+}
+lappend block_drops hohtap_qmode vtau vtau1 hohtap_qmode qhigh qhigh hohtap_qmode qlow qlow
+foreach {name net channel} $block_drops {
     lassign [port_of $name $net] layer x y
     if {$layer ne "metal2"} {error "port $net of $name is on $layer, not metal2"}
     vwire metal2 $x $y $track($channel)
@@ -212,7 +214,7 @@ foreach net $channel_nets {
 }
 
 # ring: vdd outside, vss inside, metal3 along the top and bottom and metal2 up the sides
-proc supply_ring {net inset} {
+proc supply_ring {inset} {
     global width height ring_width
     set a $inset
     set b [expr {$inset + $ring_width}]
@@ -237,8 +239,8 @@ proc via_array {x y} {
         }
     }
 }
-supply_ring vdd 0
-supply_ring vss $ring_inner
+supply_ring 0
+supply_ring $ring_inner
 set ring_centre(vdd) [expr {$ring_width / 2.0}]
 set ring_centre(vss) [expr {$ring_inner + $ring_width / 2.0}]
 
