@@ -83,9 +83,19 @@ Pins
        0.2 V of vdd serves.
    * - qmode
      - logic input
-     - 1.8 V CMOS level referred to the host's ground, from a driver of
-       1 kOhm or less: low for Q 2.8, high for Q 3.5. The pin draws only gate
-       current.
+     - CMOS logic level referred to the host's ground, from a driver of
+       1 kOhm or less: low (0.3 vdd or less) for Q 2.8, high (0.7 vdd or
+       more) for Q 3.5. On the input's schematic with 50 fF on each line and
+       20 ms ramps, it switches between 0.44 and 0.60 vdd with 76 to 178 mV
+       of hysteresis (Design records, Q-mode input). On the drawn macro the input lags by milliseconds, so
+       its trips move with the pin's slew rate. With 20 ms ramps at tt,
+       ss_cold and ff_hot they fall outside 0.44 to 0.60 vdd with over
+       178 mV of hysteresis, and with 400 ms ramps at tt the hysteresis is
+       under 76 mV (scratch runs on the extracted macro, qhigh read at
+       vdd/2). The host must therefore drive the pin to the low and
+       high levels. A weak pull-down, which takes 0.09 to 0.22 nA from a
+       host that holds the pin high, selects Q 2.8 when the pin is left
+       open.
    * - vtap1 to vtap8
      - analog output
      - tap voltages, each loaded by the next section and at most 10 fF
@@ -96,9 +106,12 @@ Pins
        give 0.59 times and taps 5 to 8 1.39 times the current of taps 3 and 4,
        as their sections' currents follow their capacitance.
 
-Every testbench drives and loads the cascade in this way. No supply sequence
-is needed. The cascade starts from a dead supply with the host's reference
-applied, after supply ramps of 100 us and 10 ms (the startup row).
+Every testbench drives and loads the cascade in this way. The host's
+reference must be applied with the supply, because while it is absent with
+vdd up the start-up path draws microamperes from vdd, well over the
+specification's 300 nA. The cascade starts normally once the reference
+arrives. With the reference applied, it starts from a dead supply after
+supply ramps of 100 us and 10 ms (the startup row).
 
 Operation
 ---------
@@ -119,6 +132,15 @@ the mean Q and the section-1 burst with the host's ground 10 mV off vss and
 with 10 mVpp at 1 MHz on it. The forward linear range is about twice the feedback range, well
 above the 1.23 that the large-signal stability bound needs, so a Q above 2.63
 holds for large inputs.
+
+The burst rows apply 20 full cycles of 300 mVpp at a section's fn with
+3-cycle raised-cosine ramps outside them, and read every tap from 20 to 25
+cycles after the last full cycle. The ripple figures hold for that burst
+only. The same 20 cycles switched on and off abruptly at zero crossings,
+with no ramps, leave tap 8 over 1 mVpp in that window at tt, ss_cold and
+ff_hot (scratch runs on the extracted macro, burst at section 1's fn). That
+ring is the late sections' linear response to the abrupt edges, not a limit
+cycle, and it falls under 1 mVpp one to two cycles later.
 
 Both pair drains of every forward amplifier sit one native gate-source voltage
 under its output. The tap DC level therefore does not follow vdd, and a large

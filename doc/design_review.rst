@@ -491,3 +491,10 @@ in SIGNOFF PASS, in 28 minutes on 8 cores.
      - q-mode input's DRC and LVS in the bias block's configuration; row
        macro_function with the pin low; row qmode_edge on the schematic
        input only
+   * - 37
+     - The documents gave the burst rows without their ramps, the q-mode
+       trips without their conditions, and no order of reference and
+       supply.
+     - costs trust
+     - README and datasheet now state each.
+     - burst rows; scratch runs on the extracted macro

@@ -42,8 +42,8 @@ GROUPS = [
 OTHER_GROUP = "Other rows"
 
 LABELS = {
-    "burst": "burst ripple at the taps, a burst at each section's fn",
-    "burst_samples": "burst ripple at the taps, a burst at section 1's fn, each sample",
+    "burst": "ripple at the taps 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps at each section's fn",
+    "burst_samples": "ripple at the taps 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps at section 1's fn, each sample",
     "burst_headroom": "smallest drain-source voltage of the cascodes, bias units, pair devices and mirror-side equalisers of sections 1 to 3 in the section-1 burst, in thermal voltages",
     "q_mode_low": "mean section Q with qmode at 0.3 vdd",
     "q_mode_open": "mean section Q with qmode left open",
@@ -52,8 +52,8 @@ LABELS = {
     "qmode_edge": "largest tap peak-to-peak 20 to 25 ms after a 10 ms qmode edge, rising and falling",
     "ground_q": "mean section Q with the host's ground 10 mV above and below vss",
     "ground_q_ripple": "mean section Q with 10 mVpp at 1 MHz on the host's ground",
-    "ground_burst": "section-1 burst ripple with the host's ground 10 mV above and below vss",
-    "ground_burst_ripple": "section-1 burst ripple with 10 mVpp at 1 MHz on the host's ground",
+    "ground_burst": "ripple at the taps 20 to 25 cycles after a section-1 burst with 3-cycle raised-cosine ramps, the host's ground 10 mV above and below vss",
+    "ground_burst_ripple": "ripple at the taps 20 to 25 cycles after a section-1 burst with 3-cycle raised-cosine ramps, 10 mVpp at 1 MHz on the host's ground",
     "fn_monotonic": "smallest fn(k)/fn(k+1) along the cascade, each sample",
     "fn_first": "fn of section 1, each sample",
     "fn_last": "fn of section 8, each sample",
@@ -78,7 +78,7 @@ LABELS = {
     "stability": "phase margin of the line-end loops and the wide OTA follower",
     "startup": "selectivity after power-up from 0 V, 100 us and 10 ms ramps",
     "q35_mean": "mean section Q at the Q 3.5 setting",
-    "burst35": "burst ripple at the Q 3.5 setting, nominal devices only (over mismatch see the README's design records)",
+    "burst35": "ripple at the taps 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps at the Q 3.5 setting, nominal devices only (over mismatch see the README's design records)",
 }
 PATTERN_LABELS = [
     (r"q_sigma_s(\d+)", "sigma of Q over mean, section {}"),

@@ -114,8 +114,8 @@ of `.ci/run` on a clean clone at commit b816a2c. The corners are tt (27 C,
 | selectivity of the tap currents at 1.41 kHz (dB) | at least 20 | 33.0 | 39.3 | 26.3 | met |
 | the same on the extracted macro (dB) | at least 20 | 33.0 | 39.4 | 26.3 | met |
 | the same after power-up, 100 us and 10 ms ramps (dB) | at least 20 | 32.7 | 36.3 | 26.3 | met |
-| burst ripple, worst section (mVpp) | at most 1 | 0.37 | 0.43 | 0.41 | met |
-| section-1 burst ripple, 40 samples (mVpp) | at most 1 | 0.09 to 3.54 | 0.12 to 3.71 | 0.06 to 3.17 | missed (15, 16 and 12 samples over) |
+| ripple 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps, worst section (mVpp) | at most 1 | 0.37 | 0.43 | 0.41 | met |
+| the same ripple after a section-1 burst, 40 samples (mVpp) | at most 1 | 0.09 to 3.54 | 0.12 to 3.71 | 0.06 to 3.17 | missed (15, 16 and 12 samples over) |
 | smallest vds of the pair devices, cascodes, bias units and equalisers, sections 1 to 3, section-1 burst (U_T) | at least 4 | | 1.07 | 0.92 | missed |
 | smallest fn(k)/fn(k+1), worst of 40 samples | at least 1 | 1.288 | 1.283 | 1.268 | met |
 | fn1, 40 samples (Hz) | 3000 to 5000 | 3620 to 4155 | 3284 to 3808 | 4014 to 4544 | met |
@@ -130,7 +130,7 @@ of `.ci/run` on a clean clone at commit b816a2c. The corners are tt (27 C,
 | taps 20 to 25 ms after a 10 ms qmode edge, rising and falling (mVpp) | at most 1 | 0.0002 | 0.0008 | 0.0001 | met |
 | mean Q, host's ground 10 mV below and above vss | 2.38 to 3.22 | 2.66 | 2.59 | 2.76 | met |
 | mean Q, 10 mVpp at 1 MHz on the host's ground (step fit) | 2.38 to 3.22 | 2.69 | 2.62 | 2.79 | met |
-| section-1 burst, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.37 to 0.40 | 0.41 to 0.45 | 0.40 to 0.41 | met |
+| ripple 20 to 25 cycles after a section-1 burst with 3-cycle raised-cosine ramps, host's ground 10 mV off and with the ripple (mVpp) | at most 1 | 0.37 to 0.40 | 0.41 to 0.45 | 0.40 to 0.41 | met |
 | THD at tap 1, 60 mVpp at fn1 (%) | at most 5 | 2.65 | 2.66 | 2.59 | met |
 | noise at tap 8, 100 Hz to 10 kHz (uVrms) | at most 500 | 399 | 348 | 474 | met |
 | supply current (nA) | at most 300 | 276.4 | | | met |
@@ -146,7 +146,17 @@ of `.ci/run` on a clean clone at commit b816a2c. The corners are tt (27 C,
 | model cascade's fn1 (Hz) | 3000 to 5000 | 3886 | 3536 | 4291 | met |
 | model cascade's fn8 (Hz) | 300 to 700 | 500 | 448 | 562 | met |
 | stretch: mean Q in the Q 3.5 mode (qmode at 0.7 vdd) | 2.975 to 4.025 | 3.47 | 3.36 | 3.63 | met |
-| stretch: burst in the Q 3.5 mode, nominal devices (mVpp) | at most 1 | 0.52 | 0.59 | 0.62 | met |
+| stretch: ripple 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps in the Q 3.5 mode, nominal devices (mVpp) | at most 1 | 0.52 | 0.59 | 0.62 | met |
+
+Every burst row applies 20 full cycles of 300 mVpp at the section's fn
+with 3-cycle raised-cosine ramps outside them, and reads every tap from 20
+to 25 cycles after the last full cycle (Design review, finding 1). The
+figures hold for that burst only. The same 20 cycles switched on and off
+abruptly at zero crossings, with no ramps, leave tap 8 over 1 mVpp in that
+window at tt, ss_cold and ff_hot (scratch runs on the extracted macro, burst
+at section 1's fn). That ring is the late sections' linear response to the
+abrupt edges, not a limit cycle, and it falls under 1 mVpp one to two
+cycles later.
 
 The noise row is met in attempt 5, capacitance and Q by position (see the
 design records). The 40-sample burst row and the headroom row, after three
@@ -205,7 +215,7 @@ transient was tried and gave no time back.
 | vss | hohtap's ground. The host's ground (the return of vin's source, of ibias and of the qmode level) may sit 10 mV above or below it and carry 10 mVpp at 1 MHz against it. |
 | vin | 1.14 V common mode plus signal, from a source of 10 kOhm or less |
 | ibias | PTAT reference current of 5 nA x T/300.15 K within 5%, drawn from vdd into the pin. The block holds the pin at least 0.75 V under vdd, so a source that gives nothing within 0.2 V of vdd serves. |
-| qmode | CMOS logic level referred to the host's ground, from a driver of 1 kOhm or less: low (0.3 vdd or less) for Q 2.8, high (0.7 vdd or more) for Q 3.5. The input switches between 0.44 and 0.60 vdd with 76 to 178 mV of hysteresis (see the design records). A weak pull-down, which takes 0.1 to 0.2 nA from a host that holds the pin high, selects Q 2.8 when the pin is left open. |
+| qmode | CMOS logic level referred to the host's ground, from a driver of 1 kOhm or less: low (0.3 vdd or less) for Q 2.8, high (0.7 vdd or more) for Q 3.5. On the input's schematic with 50 fF on each line and 20 ms ramps, it switches between 0.44 and 0.60 vdd with 76 to 178 mV of hysteresis (design records, Q-mode input). On the drawn macro the input lags by milliseconds, so its trips move with the pin's slew rate. With 20 ms ramps at tt, ss_cold and ff_hot they fall outside 0.44 to 0.60 vdd with over 178 mV of hysteresis, and with 400 ms ramps at tt the hysteresis is under 76 mV (scratch runs on the extracted macro, qhigh read at vdd/2). The host must therefore drive the pin to the low and high levels above. A weak pull-down, which takes 0.09 to 0.22 nA from a host that holds the pin high, selects Q 2.8 when the pin is left open. |
 | vtap1 to vtap8 | tap voltages, each loaded by the next section and at most 10 fF |
 | iout1 to iout8 | tap current copies, into a diode-connected nfet_01v8 (W = L = 1 um) or a similar sink. Each is a quarter of its section's A2 mirror current, which scales with the variant's node capacitance, so for one swing at one fn taps 1 and 2 give 0.59 times and taps 5 to 8 1.39 times the current of taps 3 and 4. |
 
@@ -213,8 +223,11 @@ The ground bench runs the cascade with the host's ground 10 mV above and
 below vss and with 10 mVpp at 1 MHz between them (rows ground_q,
 ground_q_ripple, ground_burst and ground_burst_ripple). With the ripple, Q is
 fitted to the taps' response to a 1 mV input step, because an ac analysis
-cannot carry the ripple. No supply sequence is needed: the cascade starts from a dead supply
-with the host's reference applied, after supply ramps of 100 us and 10 ms.
+cannot carry the ripple. The host's reference must be applied with the supply, because
+while it is absent with vdd up the start-up path draws microamperes from
+vdd, well over the specification's 300 nA. The cascade starts normally
+once the reference arrives. With the reference applied, it starts from a
+dead supply after supply ramps of 100 us and 10 ms (row startup).
 
 ## Cells
 
