@@ -87,10 +87,10 @@ Pins
        1 kOhm or less: low (0.3 vdd or less) for Q 2.8, high (0.7 vdd or
        more) for Q 3.5. On the input's schematic with 50 fF on each line and
        20 ms ramps, it switches between 0.44 and 0.60 vdd with 76 to 178 mV
-       of hysteresis (Design records, Q-mode input). On the drawn macro the input lags by milliseconds, so
-       its trips move with the pin's slew rate. With 20 ms ramps at tt,
-       ss_cold and ff_hot they fall outside 0.44 to 0.60 vdd with over
-       178 mV of hysteresis, and with 400 ms ramps at tt the hysteresis is
+       of hysteresis (Design records, Q-mode input). On the drawn macro the
+       input lags by milliseconds, so its trips move with the pin's slew
+       rate. With 20 ms ramps at tt, ss_cold and ff_hot they fall outside
+       0.44 to 0.60 vdd with over 178 mV of hysteresis, and with 400 ms ramps at tt the hysteresis is
        under 76 mV (scratch runs on the extracted macro, qhigh read at
        vdd/2). The host must therefore drive the pin to the low and
        high levels. A weak pull-down, which takes 0.09 to 0.22 nA from a

@@ -14,7 +14,7 @@ from pathlib import Path
 import matplotlib
 import numpy as np
 
-from .burst import WINDOW_CYCLES, burst_end
+from .burst import RAMP_CYCLES, WINDOW_CYCLES, burst_end
 from .fit import find_fn, fit_cascade
 from .linear import SECTIONS
 from .spice import MeasureError, read_wrdata, require
@@ -41,9 +41,15 @@ GROUPS = [
 ]
 OTHER_GROUP = "Other rows"
 
+
+def ripple_after(burst):
+    return (f"ripple at the taps {WINDOW_CYCLES[0]} to {WINDOW_CYCLES[1]} cycles after {burst} with "
+            f"{RAMP_CYCLES}-cycle raised-cosine ramps")
+
+
 LABELS = {
-    "burst": "ripple at the taps 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps at each section's fn",
-    "burst_samples": "ripple at the taps 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps at section 1's fn, each sample",
+    "burst": ripple_after("a burst") + " at each section's fn",
+    "burst_samples": ripple_after("a burst") + " at section 1's fn, each sample",
     "burst_headroom": "smallest drain-source voltage of the cascodes, bias units, pair devices and mirror-side equalisers of sections 1 to 3 in the section-1 burst, in thermal voltages",
     "q_mode_low": "mean section Q with qmode at 0.3 vdd",
     "q_mode_open": "mean section Q with qmode left open",
@@ -52,8 +58,8 @@ LABELS = {
     "qmode_edge": "largest tap peak-to-peak 20 to 25 ms after a 10 ms qmode edge, rising and falling",
     "ground_q": "mean section Q with the host's ground 10 mV above and below vss",
     "ground_q_ripple": "mean section Q with 10 mVpp at 1 MHz on the host's ground",
-    "ground_burst": "ripple at the taps 20 to 25 cycles after a section-1 burst with 3-cycle raised-cosine ramps, the host's ground 10 mV above and below vss",
-    "ground_burst_ripple": "ripple at the taps 20 to 25 cycles after a section-1 burst with 3-cycle raised-cosine ramps, 10 mVpp at 1 MHz on the host's ground",
+    "ground_burst": ripple_after("a section-1 burst") + ", the host's ground 10 mV above and below vss",
+    "ground_burst_ripple": ripple_after("a section-1 burst") + ", 10 mVpp at 1 MHz on the host's ground",
     "fn_monotonic": "smallest fn(k)/fn(k+1) along the cascade, each sample",
     "fn_first": "fn of section 1, each sample",
     "fn_last": "fn of section 8, each sample",
@@ -78,7 +84,7 @@ LABELS = {
     "stability": "phase margin of the line-end loops and the wide OTA follower",
     "startup": "selectivity after power-up from 0 V, 100 us and 10 ms ramps",
     "q35_mean": "mean section Q at the Q 3.5 setting",
-    "burst35": "ripple at the taps 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps at the Q 3.5 setting, nominal devices only (over mismatch see the README's design records)",
+    "burst35": ripple_after("a burst") + " at the Q 3.5 setting, nominal devices only (over mismatch see the README's design records)",
 }
 PATTERN_LABELS = [
     (r"q_sigma_s(\d+)", "sigma of Q over mean, section {}"),

@@ -168,7 +168,7 @@ def test_table_follows_the_run(project):
     source = "extracted sections, schematic bias block"
     assert rows["mean section Q over the samples"][1:] == [
         "2.38 to 3.22", "2.813", "2.654", "2.654 (ss_cold, mean of 2 samples)", "met", "demo: ac, 4 runs", source]
-    assert rows[datasheet.LABELS["burst"]][2:6] == [
+    assert rows["ripple at the taps 20 to 25 cycles after a burst with 3-cycle raised-cosine ramps at each section's fn"][2:6] == [
         "0.3710", "0.6625", "0.6625 (ss_cold section=1)", "met"]
     assert rows["noise at tap 8, 100 Hz to 10 kHz, rms"][1:6] == [
         "at most 500 uV", "503.1", "417.4", "503.1 (tt)", "unmet"]
