@@ -206,25 +206,29 @@ row end, as the pseudoquad of Improved Implementation of the Silicon Cochlea
      - Area
      - Basis
    * - section, positions 1 and 2 (s12)
-     - 117.7 um x 104.7 um, 12302 um2
+     - 117.71 um x 104.51 um, 12302 um2
      - drawn, the bounding box of the GDS
    * - section, positions 3 and 4 (s34)
-     - 125.0 um x 84.5 um, 10540 um2
+     - 125.02 um x 84.31 um, 10540 um2
      - drawn, the bounding box of the GDS
    * - section, positions 5 to 8 (s58)
-     - 146.2 um x 85.5 um, 12474 um2
+     - 146.22 um x 85.31 um, 12474 um2
+     - drawn, the bounding box of the GDS
+   * - bias block (hohtap_bias)
+     - 362.07 um x 77.37 um, 28013 um2
+     - drawn, the bounding box of the GDS
+   * - q-mode input (hohtap_qmode)
+     - 103.98 um x 27.62 um, 2872 um2
      - drawn, the bounding box of the GDS
    * - eight sections
      - 95580 um2
-     - the sum of the drawn sections, without the wiring between them
-   * - bias block
-     - not drawn
-     - Its seven res_high_po segments have 4508 um2 of body, and its three
-       MIM capacitors 2600 um2. Their sum, 7108 um2, is a lower estimate,
-       because it leaves out 38 transistors and the wiring.
-   * - cascade
-     - about 0.103 mm2
-     - estimate, the two lines above
+     - the sum of the eight drawn sections, without the wiring and rings
+       between them
+   * - cascade macro (hohtap_cascade)
+     - 1170.34 um x 215.74 um, 252483 um2
+     - drawn, the bounding box of the GDS, as the macro's LEF abstract gives
+       it. The blocks fill 126465 um2 of it, and the rest is wiring, rings
+       and empty space.
 
 Changes from the original design
 --------------------------------

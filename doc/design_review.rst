@@ -498,3 +498,9 @@ in SIGNOFF PASS, in 28 minutes on 8 cores.
      - costs trust
      - README and datasheet now state each.
      - burst rows; scratch runs on the extracted macro
+   * - 38
+     - The datasheet's layout table gave the bias block as not drawn and
+       the cascade as 0.103 mm2, under half the drawn macro.
+     - costs trust
+     - It gives each drawn block and the macro.
+     - make views; GDS bounding boxes

@@ -574,9 +574,9 @@ procedures, which layout/draw.tcl holds.
 
 | variant | positions | size (um) | area (um2) | MIMs (um) | bias units | cascode units |
 |---|---|---|---|---|---|---|
-| hohtap_section_s12 | 1, 2 | 117.71 x 104.70 | 12302 | 44.7 x 44.7 | 8, L = 20 um | 7 |
-| hohtap_section_s34 | 3, 4 | 125.02 x 84.50 | 10540 | 58.4 x 58.4 | 12, L = 10 um | 11 |
-| hohtap_section_s58 | 5 to 8 | 146.22 x 85.50 | 12474 | 69.0 x 69.0 | 16, L = 10 um | 15 |
+| hohtap_section_s12 | 1, 2 | 117.71 x 104.51 | 12302 | 44.7 x 44.7 | 8, L = 20 um | 7 |
+| hohtap_section_s34 | 3, 4 | 125.02 x 84.31 | 10540 | 58.4 x 58.4 | 12, L = 10 um | 11 |
+| hohtap_section_s58 | 5 to 8 | 146.22 x 85.31 | 12474 | 69.0 x 69.0 | 16, L = 10 um | 15 |
 
 The two MIM capacitors face each other across a 4.5 um gap where their top
 plates come down to the wiring, and cover the mirror, amplifier and cascode
