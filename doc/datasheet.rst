@@ -90,12 +90,12 @@ Pins
        of hysteresis (Design records, Q-mode input). On the drawn macro the
        input lags by milliseconds, so its trips move with the pin's slew
        rate. With 20 ms ramps at tt, ss_cold and ff_hot they fall outside
-       0.44 to 0.60 vdd with over 178 mV of hysteresis, and with 400 ms ramps at tt the hysteresis is
-       under 76 mV (scratch runs on the extracted macro, qhigh read at
-       vdd/2). The host must therefore drive the pin to the low and
-       high levels. A weak pull-down, which takes 0.09 to 0.22 nA from a
-       host that holds the pin high, selects Q 2.8 when the pin is left
-       open.
+       0.44 to 0.60 vdd with over 178 mV of hysteresis, and with 400 ms
+       ramps at tt the hysteresis is under 76 mV (scratch runs on the
+       extracted macro, qhigh read at vdd/2). The host must therefore drive
+       the pin to the low and high levels. A weak pull-down, which takes
+       0.09 to 0.22 nA from a host that holds the pin high, selects Q 2.8
+       when the pin is left open.
    * - vtap1 to vtap8
      - analog output
      - tap voltages, each loaded by the next section and at most 10 fF
